@@ -1,0 +1,54 @@
+PYTHON := python3
+SIGNOFF := signoff
+CONFIG := signoff/aquastep.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sp uncomp stab noise power startup loop tran tran_codes
+CELLS := iref lna vga1 vga2 buf
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: setup netlist tt test lm-sweep pins-ideal pin-level design-run plots
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends and ends with .end; restore a plain subcircuit
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/spice -N $*.raw.spice $< >build/spice/$*.xschem.log 2>&1
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/spice/$*.raw.spice >$@
+	rm -f build/spice/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# MAIN BENCHES AT THE TYPICAL CORNER
+tt: setup netlist
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+
+# WHAT CI RUNS
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# DESIGN RUNS
+# Compensation coils at tt: phase spread, smallest step and gain for each pair
+lm-sweep: setup netlist
+	$(SIGNOFF) sim $(CONFIG) uncomp --corner tt --samples 0 --at lm1=0.5n,1n,1.5n,2n --at lm2=0.6n,0.8n,1n,1.2n,1.4n
+
+# Pins through 1 kohm against ideal pins at tt
+pins-ideal: setup netlist
+	$(SIGNOFF) sim $(CONFIG) sp --corner tt --samples 0 --at rpin=1k,1m
+	$(PYTHON) tools/compare_pins.py build/signoff/aquastep.sim.sp/spec/sp/tt_rpin_1k build/signoff/aquastep.sim.sp/spec/sp/tt_rpin_1m
+
+# Every high pin 20 mV above and 20 mV below the IP's VDD at tt
+pin-level: setup netlist
+	$(SIGNOFF) sim $(CONFIG) sp tran_codes --corner tt --samples 0 --at dvhigh=0.02,-0.02
+
+# Interstage voltages and VGA input capacitance at codes 0 and 31, tt
+design-run: setup netlist
+	$(SIGNOFF) sim $(CONFIG) design --corner tt

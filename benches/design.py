@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 2.44e9
+NODES = ["lna_out", "v1_in", "v1_out", "v2_in", "v2_out"]  # interstage nodes of the top level
+STAGES = {"xvga1": "v1_in", "xvga2": "v2_in"}  # VGA instance and the net on its input
+CODES = [0, 31]
+
+
+def probed_top(text):
+    """The top level with a 0 V probe in series with each VGA's input, so its input current can be read."""
+    for instance, net in STAGES.items():
+        pattern = rf"(?m)^({instance}\s+){net}\b"
+        if len(re.findall(pattern, text)) != 1:
+            raise SystemExit(f"design: {instance} with its input on {net} is not in the top level exactly once")
+        text = re.sub(pattern, rf"\g<1>{net}_gate", text)
+        text = text.replace(".ends aquastep", f"Vprobe_{instance} {net} {net}_gate 0\n.ends aquastep")
+    return text
+
+
+def deck(header):
+    lines = [
+        "* Aquastep design run: interstage voltages and VGA input capacitance",
+        f".include {header}",
+        ".include cells.spice",
+        ".include aquastep_probed.spice",
+        "xdut rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 aquastep",
+        "Vsup vsup 0 {vdd}",
+        f".include {ROOT}/benches/package.inc",
+        f".include {ROOT}/benches/pins.inc",
+        *[f"Vb{bit} b{bit} 0 0" for bit in range(5)],
+        "Vsrc src 0 dc 0 ac 1",
+        "Rsrc src rfin 50",
+        "Rload rfout 0 50",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    vectors = " ".join([f"v(xdut.{node})" for node in NODES] + ["v(rfout)"]
+                       + [f"i(v.xdut.vprobe_{instance})" for instance in STAGES])
+    for code in CODES:
+        lines += [f"alter vb{bit} dc = {code >> bit & 1}" for bit in range(5)]
+        lines += ["op", f"wrdata dc_{code}.dat v(xdut.a1) v(xdut.a2) v(xdut.lna_out) v(xdut.v1_out) v(xdut.v2_out)",
+                  f"ac lin 1 {FREQUENCY} {FREQUENCY}", f"wrdata ac_{code}.dat {vectors}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def columns(path):
+    """{name: values}; a name written twice is a complex vector (real, imaginary)."""
+    with open(path) as stream:
+        names = stream.readline().split()
+        table = np.loadtxt(stream, ndmin=2)
+    found = {}
+    for index, name in enumerate(names):
+        found[name] = found[name] + 1j * table[:, index] if name in found else table[:, index]
+    return {name: values[0] for name, values in found.items()}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / "cells.spice").write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    (folder / "aquastep_probed.spice").write_text(probed_top((ROOT / "spice" / "aquastep.spice").read_text()))
+    (folder / "design.sp").write_text(deck(os.environ["SIGNOFF_HEADER"]))
+    done = subprocess.run(["ngspice", "-b", "design.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "design.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", done.stdout + done.stderr):
+        sys.stderr.write(f"design: ngspice failed, see {folder / 'design.log'}\n")
+        return 1
+
+    # INTERSTAGE GAINS
+    # The source's 1 V open-circuit AC drive makes an incident wave of 0.5 V at RFIN.
+    omega = 2 * math.pi * FREQUENCY
+    for code in CODES:
+        ac, dc = columns(folder / f"ac_{code}.dat"), columns(folder / f"dc_{code}.dat")
+        for node in NODES + ["rfout"]:
+            gain = ac[f"v(xdut.{node})" if node != "rfout" else "v(rfout)"] / 0.5
+            print(f"{node}_db_code{code} = {20 * math.log10(abs(gain)):.3f}")
+            print(f"{node}_deg_code{code} = {math.degrees(np.angle(gain)):.3f}")
+        for node in ["a1", "a2", "lna_out", "v1_out", "v2_out"]:
+            print(f"{node}_dc_code{code} = {dc[f'v(xdut.{node})']:.4f}")
+
+        # INPUT CAPACITANCE
+        for instance, net in STAGES.items():
+            admittance = ac[f"i(v.xdut.vprobe_{instance})"] / ac[f"v(xdut.{net})"]
+            print(f"cin_{instance[1:]}_ff_code{code} = {admittance.imag / omega * 1e15:.3f}")
+            print(f"gin_{instance[1:]}_us_code{code} = {admittance.real * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

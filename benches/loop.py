@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BREAK_DEVICE = "XM4"  # PMOS mirror into the core diode; its gate is the PMOS gate line x
+BREAK_NET = "x"
+
+
+def broken_reference(netlist):
+    """The cells' netlist with iref's loop opened at the gate of BREAK_DEVICE.
+
+    1 GH keeps the DC loop closed, so the operating point is the running one, and 1 F injects
+    the test signal on the far side of the break.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+iref\s.*?^\.ends\b[^\n]*", netlist)
+    if not match:
+        raise SystemExit("loop: no .subckt iref in the netlist")
+    lines = match[0].split("\n")
+    found = [n for n, line in enumerate(lines) if line.split() and line.split()[0].upper() == BREAK_DEVICE]
+    if len(found) != 1:
+        raise SystemExit(f"loop: {len(found)} devices named {BREAK_DEVICE} in iref, expected one")
+    words = lines[found[0]].split()
+    if words[2] != BREAK_NET:
+        raise SystemExit(f"loop: {BREAK_DEVICE} has its gate on {words[2]}, expected {BREAK_NET}")
+    words[2] = BREAK_NET + "b"
+    lines[found[0]] = " ".join(words)
+    lines[-1:-1] = [f"Lbreak {BREAK_NET} {BREAK_NET}b 1e9",
+                    f"Cinject {BREAK_NET}b inject 1",
+                    "Vinject inject vss dc 0 ac 1"]
+    return netlist[:match.start()] + "\n".join(lines) + netlist[match.end():]
+
+
+DECK = """* Aquastep reference loop gain, loop broken at {device}
+.include {header}
+.include cells_broken.spice
+.include {root}/spice/aquastep.spice
+xdut rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 aquastep
+Vsup vsup 0 {{vdd}}
+.include {root}/benches/package.inc
+.include {root}/benches/pins.inc
+.include {root}/benches/code31.inc
+Rsrc rfin 0 50
+Rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let idd = -i(vsup)
+wrdata supply.dat idd
+ac dec 20 1e3 1e10
+wrdata loop.dat v(xdut.xiref.{net}) v(xdut.xiref.{net}b)
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    (folder / "cells_broken.spice").write_text(broken_reference(netlist))
+    deck = folder / "loop.sp"
+    deck.write_text(DECK.format(device=BREAK_DEVICE, net=BREAK_NET, header=os.environ["SIGNOFF_HEADER"], root=ROOT))
+
+    # ngspice reports most faults on stdout and still exits 0
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "loop.log").write_text(done.stdout + done.stderr)
+    faults = [line for line in (done.stdout + done.stderr).split("\n")
+              if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode or faults or not (folder / "loop.dat").exists():
+        sys.stderr.write(f"loop: ngspice failed, see {folder / 'loop.log'}\n")
+        return 1
+    return subprocess.run([sys.executable, str(ROOT / "meas" / "loop.py"), str(folder)]).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
