@@ -14,6 +14,9 @@ FREQUENCY = 2.44e9
 NODES = ["lna_out", "v1_in", "v1_out", "v2_in", "v2_out"]  # interstage nodes of the top level
 STAGES = {"xvga1": "v1_in", "xvga2": "v2_in"}  # VGA instance and the net on its input
 CODES = [0, 31]
+# pin, VGA instance and number of switch units on it
+PINS = [("g0", "xvga1", 1), ("g1", "xvga1", 2), ("g2", "xvga2", 4), ("g3", "xvga2", 8), ("g4", "xvga2", 16)]
+UNIT = "msky130_fd_pr__nfet_01v8_lvt"
 
 
 def probed_top(text):
@@ -49,7 +52,13 @@ def deck(header):
                        + [f"i(v.xdut.vprobe_{instance})" for instance in STAGES])
     for code in CODES:
         lines += [f"alter vb{bit} dc = {code >> bit & 1}" for bit in range(5)]
-        lines += ["op", f"wrdata dc_{code}.dat v(xdut.a1) v(xdut.a2) v(xdut.lna_out) v(xdut.v1_out) v(xdut.v2_out)",
+        lines += ["op", f"wrdata dc_{code}.dat v(xdut.a1) v(xdut.a2) v(xdut.lna_out) v(xdut.v1_out) v(xdut.v2_out)"]
+        # pin RC: both resistor sections, the MIM and the gate capacitance of one unit
+        for pin, instance, _ in PINS:
+            lines += [f"let {pin}_r = @r.xdut.{instance}.xr{pin}.rhead[resistance] + @r.xdut.{instance}.xr{pin}.rbody[resistance]",
+                      f"let {pin}_c = @c.xdut.{instance}.xc{pin}.c1[capacitance]",
+                      f"let {pin}_cgg = @m.xdut.{instance}.xm{pin}_0.{UNIT}[cgg]"]
+        lines += [f"wrdata pins_{code}.dat " + " ".join(f"{pin}_r {pin}_c {pin}_cgg" for pin, _, _ in PINS),
                   f"ac lin 1 {FREQUENCY} {FREQUENCY}", f"wrdata ac_{code}.dat {vectors}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -87,6 +96,15 @@ def main():
             print(f"{node}_deg_code{code} = {math.degrees(np.angle(gain)):.3f}")
         for node in ["a1", "a2", "lna_out", "v1_out", "v2_out"]:
             print(f"{node}_dc_code{code} = {dc[f'v(xdut.{node})']:.4f}")
+
+        # PIN RC
+        # The gate must stay an RF ground: the MIM at least 20 times the units' gate capacitance.
+        pins = columns(folder / f"pins_{code}.dat")
+        for pin, _, units in PINS:
+            gate = units * pins[f"{pin}_cgg"]
+            print(f"{pin}_gate_ff_code{code} = {gate * 1e15:.3f}")
+            print(f"{pin}_mim_ratio_code{code} = {pins[f'{pin}_c'] / gate:.2f}")
+            print(f"{pin}_tau_ns_code{code} = {pins[f'{pin}_r'] * pins[f'{pin}_c'] * 1e9:.3f}")
 
         # INPUT CAPACITANCE
         for instance, net in STAGES.items():

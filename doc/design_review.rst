@@ -32,8 +32,9 @@ design run are make targets that are not part of CI, and their recorded results 
        driver. The gate then follows node S, the spread grows to 10 to 19 degrees and the 15 to 16
        step nearly vanishes.
      - row fails
-     - Each pin reaches its gate net through about 2.2 kohm of res_high_po, with a 1 pF
-       cap_mim_m3_1 from the gate net to VSS (more than 20 times the gate capacitance, 2.2 ns).
+     - Each pin reaches its gate net through 2.4 kohm of res_high_po, with a 1 pF cap_mim_m3_1
+       from the gate net to VSS: at least 78 times the gate capacitance of its switch units, and
+       2.5 ns (design run).
        Every bench drives the pins from the IP's VDD net through 1 kohm.
      - ``make pins-ideal`` (pins through 1 kohm against ideal pins, within 0.05 dB and 0.3 degrees);
        rows phase_spread, function_codes

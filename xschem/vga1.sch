@@ -15,7 +15,7 @@ T {cascode gate RC, RF ground} -520 -400 0 0 0.2 0.2 {}
 T {like the switch gates} -520 -380 0 0 0.2 0.2 {}
 T {G0, 1 unit} 800 -290 0 0 0.2 0.2 {}
 T {G1, 2 units} 800 -550 0 0 0.2 0.2 {}
-T {pin RC, 2.2 kohm and 1 pF, 2.2 ns} 580 -30 0 0 0.2 0.2 {}
+T {pin RC, 2.4 kohm and 1 pF, 2.5 ns} 580 -30 0 0 0.2 0.2 {}
 T {1 pF is over 20x the switch gates} 580 -10 0 0 0.2 0.2 {}
 T {unit lvt W=6 L=0.15. 6 um units hold node A within 35 mV} 800 -640 0 0 0.2 0.2 {}
 T {over the codes, and lvt leaves A its headroom} 800 -620 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ T {like the switch gates} -520 -380 0 0 0.2 0.2 {}
 T {G2, 4 units} 800 -290 0 0 0.2 0.2 {}
 T {G3, 8 units} 800 -550 0 0 0.2 0.2 {}
 T {G4, 16 units} 800 -810 0 0 0.2 0.2 {}
-T {pin RC, 2.2 kohm and 1 pF, 2.2 ns} 580 -30 0 0 0.2 0.2 {}
+T {pin RC, 2.4 kohm and 1 pF, 2.5 ns} 580 -30 0 0 0.2 0.2 {}
 T {1 pF is over 20x the 16 G4 gates} 580 -10 0 0 0.2 0.2 {}
 T {unit lvt W=1.2 L=0.15 at about 0.17 V overdrive,} 800 -900 0 0 0.2 0.2 {}
 T {so 20 mV on a pin moves a carry step well under 0.1 dB} 800 -880 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ enough that the S21 phases of a stage's lowest and highest states meet at 2.44 G
 |---|---|
 | RFIN | 50 ohm input, AC-coupled inside the IP |
 | RFOUT | 50 ohm output, AC-coupled inside the IP |
-| G4 to G0 | gain code, G4 the MSB; high is the IP's VDD within 20 mV, low is VSS; 2.2 kohm and 1 pF inside |
+| G4 to G0 | gain code, G4 the MSB; high is the IP's VDD within 20 mV, low is VSS; 2.4 kohm and 1 pF inside |
 | VDD | 1.7 to 1.9 V |
 | VSS | ground |
 

@@ -111,5 +111,9 @@ through a probe in series with its gate:
 | node A1 (DC) | 0.950 V | 0.971 V |
 | node A2 (DC) | 0.805 V | 0.908 V |
 
+Each pin's RC, read from the device models at tt: 2.41 kohm and 1.02 pF, so 2.45 ns. Against the
+gate capacitance of the units on that pin the MIM is 186 to 744 times larger with the units off
+(code 0) and 78 to 313 times larger with them on (code 31), the smallest ratio on G4.
+
 VGA2's input capacitance falls by 15 fF from code 0 to 31, the Miller term that LM2 absorbs
 together with node A's own term. VGA1's moves by 3 fF.
