@@ -109,4 +109,6 @@ design run are make targets that are not part of CI, and their recorded results 
      - The project's configuration holds the skew as its own rows at every corner and in 30
        mismatch samples. The VGA2 units run at about 0.16 to 0.19 V of saturation voltage in
        velocity saturation, where gm moves less with the gate voltage than the square law says.
+       Under this skew the 15 to 16 step is 0.58 dB at tt and 0.34 dB at ss_cold
+       (``signoff run``).
      - rows gain_step_pin_skew, gain_step_pin_skew_mismatch
