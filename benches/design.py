@@ -3,11 +3,15 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from batch import simulate
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
+from common import Table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 2.44e9
@@ -63,52 +67,38 @@ def deck(header):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def columns(path):
-    """{name: values}; a name written twice is a complex vector (real, imaginary)."""
-    with open(path) as stream:
-        names = stream.readline().split()
-        table = np.loadtxt(stream, ndmin=2)
-    found = {}
-    for index, name in enumerate(names):
-        found[name] = found[name] + 1j * table[:, index] if name in found else table[:, index]
-    return {name: values[0] for name, values in found.items()}
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / "cells.spice").write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     (folder / "aquastep_probed.spice").write_text(probed_top((ROOT / "spice" / "aquastep.spice").read_text()))
     (folder / "design.sp").write_text(deck(os.environ["SIGNOFF_HEADER"]))
-    done = subprocess.run(["ngspice", "-b", "design.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "design.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", done.stdout + done.stderr):
-        sys.stderr.write(f"design: ngspice failed, see {folder / 'design.log'}\n")
-        return 1
+    simulate(folder, "design.sp", [f"{kind}_{code}.dat" for kind in ("ac", "dc", "pins") for code in CODES])
 
     # INTERSTAGE GAINS
     # The source's 1 V open-circuit AC drive makes an incident wave of 0.5 V at RFIN.
     omega = 2 * math.pi * FREQUENCY
     for code in CODES:
-        ac, dc = columns(folder / f"ac_{code}.dat"), columns(folder / f"dc_{code}.dat")
+        ac, dc = Table(folder / f"ac_{code}.dat"), Table(folder / f"dc_{code}.dat")
         for node in NODES + ["rfout"]:
-            gain = ac[f"v(xdut.{node})" if node != "rfout" else "v(rfout)"] / 0.5
+            gain = ac.complex(f"v(xdut.{node})" if node != "rfout" else "v(rfout)")[0] / 0.5
             print(f"{node}_db_code{code} = {20 * math.log10(abs(gain)):.3f}")
             print(f"{node}_deg_code{code} = {math.degrees(np.angle(gain)):.3f}")
         for node in ["a1", "a2", "lna_out", "v1_out", "v2_out"]:
-            print(f"{node}_dc_code{code} = {dc[f'v(xdut.{node})']:.4f}")
+            print(f"{node}_dc_code{code} = {dc.scalar(f'v(xdut.{node})'):.4f}")
 
         # PIN RC
         # The gate must stay an RF ground: the MIM at least 20 times the units' gate capacitance.
-        pins = columns(folder / f"pins_{code}.dat")
+        pins = Table(folder / f"pins_{code}.dat")
         for pin, _, units in PINS:
-            gate = units * pins[f"{pin}_cgg"]
+            resistance, capacitance = pins.scalar(f"{pin}_r"), pins.scalar(f"{pin}_c")
+            gate = units * pins.scalar(f"{pin}_cgg")
             print(f"{pin}_gate_ff_code{code} = {gate * 1e15:.3f}")
-            print(f"{pin}_mim_ratio_code{code} = {pins[f'{pin}_c'] / gate:.2f}")
-            print(f"{pin}_tau_ns_code{code} = {pins[f'{pin}_r'] * pins[f'{pin}_c'] * 1e9:.3f}")
+            print(f"{pin}_mim_ratio_code{code} = {capacitance / gate:.2f}")
+            print(f"{pin}_tau_ns_code{code} = {resistance * capacitance * 1e9:.3f}")
 
         # INPUT CAPACITANCE
         for instance, net in STAGES.items():
-            admittance = ac[f"i(v.xdut.vprobe_{instance})"] / ac[f"v(xdut.{net})"]
+            admittance = ac.complex(f"i(v.xdut.vprobe_{instance})")[0] / ac.complex(f"v(xdut.{net})")[0]
             print(f"cin_{instance[1:]}_ff_code{code} = {admittance.imag / omega * 1e15:.3f}")
             print(f"gin_{instance[1:]}_us_code{code} = {admittance.real * 1e6:.3f}")
     return 0

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from batch import simulate
+
 ROOT = Path(__file__).resolve().parent.parent
 BREAK_DEVICE = "XM4"  # PMOS mirror into the core diode; its gate is the PMOS gate line x
 BREAK_NET = "x"
@@ -67,14 +69,7 @@ def main():
     deck = folder / "loop.sp"
     deck.write_text(DECK.format(device=BREAK_DEVICE, net=BREAK_NET, header=os.environ["SIGNOFF_HEADER"], root=ROOT))
 
-    # ngspice reports most faults on stdout and still exits 0
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(done.stdout + done.stderr)
-    faults = [line for line in (done.stdout + done.stderr).split("\n")
-              if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode or faults or not (folder / "loop.dat").exists():
-        sys.stderr.write(f"loop: ngspice failed, see {folder / 'loop.log'}\n")
-        return 1
+    simulate(folder, deck.name, ["supply.dat", "loop.dat"])
     return subprocess.run([sys.executable, str(ROOT / "meas" / "loop.py"), str(folder)]).returncode
 
 

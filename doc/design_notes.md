@@ -57,6 +57,17 @@ were made on the schematic netlists on 2026-12-19.
 - Fix: tank resistors from L = 1.0 um to 1.6 um (a loaded Q near 4). The gain at ss_cold rose to
   14.2 dB in the first `signoff run`.
 
+## Bench faults met and fixed
+
+These were slips in the benches, not in the circuit, and each failed loudly before any figure was
+taken:
+- The 32-code loop lost its counter after the first sweep, because ngspice keeps a vector in the plot
+  where it was made; the counter is now made before any analysis, in the constant plot.
+- The power averages were written against the transient's time scale, one row per time point; they
+  are now written from a plot of their own.
+- The loop bench received only the reference's netlist, while its deck instantiates the whole IP; it
+  now lists every leaf cell.
+
 ## Recorded design runs
 
 ### LM sweep (`make lm-sweep`, tt)
