@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: setup netlist tt test lm-sweep pins-ideal pin-level design-run plots
+.PHONY: setup netlist tt test lm-sweep cross-corners pins-ideal pin-level design-run plots
 
 # SET-UP
 setup:
@@ -36,9 +36,19 @@ test: setup netlist
 	@echo "== signoff/pending"; cat signoff/pending
 
 # DESIGN RUNS
-# Compensation coils at tt: phase spread, smallest step and gain for each pair
+CROSSED := benches/cross_corners.toml
+CORNERS_ALL := tt,ss_hot,ss_cold,ff_cold,tt_rclow_cold,tt_rclow_hot,tt_rchigh_cold,tt_rchigh_hot,ss_rctyp_cold,ss_rctyp_hot,ss_rclow_cold,ss_rclow_hot,ff_rctyp_cold,ff_rctyp_hot,ff_rchigh_cold,ff_rchigh_hot
+JOBS := 4
+
+# Compensation coils: the spread of each pair at every corner, crossed ones too, and its worst corner
 lm-sweep: setup netlist
-	$(SIGNOFF) sim $(CONFIG) uncomp --corner tt --samples 0 --at lm1=0.5n,1n,1.5n,2n --at lm2=0.6n,0.8n,1n,1.2n,1.4n
+	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --at lm1=0.6n,0.8n,1n,1.2n --at lm2=0.8n,1n,1.2n,1.4n,1.6n
+	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.uncomp/spec/values.csv phase_spread_uncompensated --worst max
+
+# S-parameters at each FET corner crossed with the other R and C corners, at both ends of temperature
+cross-corners: setup netlist
+	$(SIGNOFF) sim $(CROSSED) sp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS)
+	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.sp/spec/values.csv gain_max gain_step phase_spread s11 s22
 
 # Pins through 1 kohm against ideal pins at tt
 pins-ideal: setup netlist
@@ -52,3 +62,14 @@ pin-level: setup netlist
 # Interstage voltages and VGA input capacitance at codes 0 and 31, tt
 design-run: setup netlist
 	$(SIGNOFF) sim $(CONFIG) design --corner tt
+
+# STAGE BENCHES
+.PHONY: tank-match
+tank_run = build/signoff/$(1).sim.tank/spec/tank/tt
+
+# Tank node impedance at 2.44 GHz in each stage bench against the chain, at tt
+tank-match: setup netlist
+	$(SIGNOFF) sim signoff/vga1.toml tank --corner tt --schematic
+	$(SIGNOFF) sim signoff/vga2.toml tank --corner tt --schematic
+	$(SIGNOFF) sim $(CONFIG) tank --corner tt --schematic
+	$(PYTHON) benches/tank_match.py --chain $(call tank_run,aquastep) --vga1 $(call tank_run,vga1) --vga2 $(call tank_run,vga2)

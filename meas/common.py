@@ -12,9 +12,9 @@ Z0_OHM = 50.0
 
 # SUPPLY GUARD
 
-IDD_BUDGET = 13.3e-3
+IDD_BUDGET = 13.3e-3  # the whole IP
 # A reference stuck at zero current or a failed operating point lands outside this window.
-IDD_WINDOW = (0.5 * IDD_BUDGET, 1.5 * IDD_BUDGET)
+IDD_WINDOW = (0.5, 1.5)  # times the bench's budget
 
 # TONE
 
@@ -54,7 +54,11 @@ def run_folder(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) > 1:
         raise SystemExit("usage: NAME.py [FOLDER]")
-    folder = args[0] if args else os.environ.get("SIGNOFF_DIR")
+    return folder_or_signoff_dir(args[0] if args else None)
+
+
+def folder_or_signoff_dir(folder):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("no run folder: give FOLDER or set SIGNOFF_DIR")
     return Path(folder)
@@ -132,10 +136,10 @@ def covers(frequency, low, high, what):
         raise ValueError(f"{what}: {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
 
 
-def read_two_ports(folder, prefix):
-    """One skrf.Network per gain code from PREFIX_0.dat to PREFIX_31.dat."""
+def read_two_ports(folder, prefix, codes=CODES):
+    """One skrf.Network per gain code, from PREFIX_<code>.dat, in the order of codes."""
     networks = []
-    for code in CODES:
+    for code in codes:
         table = Table(Path(folder) / f"{prefix}_{code}.dat")
         frequency = increasing(table.real("frequency"), table.path)
         s = np.empty((len(table), 2, 2), dtype=complex)
@@ -154,9 +158,11 @@ def read_supply(folder):
     return Table(Path(folder) / "supply.dat").scalar("idd")
 
 
-def supply_problem(idd):
+def supply_problem(idd, budget=IDD_BUDGET):
     """Sentence saying why the operating point is not trusted, or None."""
-    low, high = IDD_WINDOW
+    if not budget > 0:
+        raise ValueError(f"supply budget {budget} A is not positive")
+    low, high = (share * budget for share in IDD_WINDOW)
     if low <= idd <= high:
         return None
     return f"supply current {idd * 1e3:.2f} mA lies outside {low * 1e3:.2f} to {high * 1e3:.2f} mA, so no figure is printed"

@@ -1,5 +1,7 @@
 * Aquastep top level: leaves, coils, interstage coupling, decoupled supply branches
-.subckt aquastep rfin rfout g4 g3 g2 g1 g0 vdd vss lm1=1.0n lm2=1.0n
+.include lm.spice
+.include wires.spice
+.subckt aquastep rfin rfout g4 g3 g2 g1 g0 vdd vss
 
 * SUPPLY BRANCHES
 * Each load and each dump drain returns through about 10 ohm to its own MIM, so one stage's
@@ -51,6 +53,8 @@ XRb1 ivga1 v1_in vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1 m=1
 * VGA1
 xvga1 v1_in ivga1 a1 s1 v1_out vdd vdd_d1 g0 g1 vss vga1
 xlm1 s1 a1 vss coil l={lm1}
+Cw_a1 a1 vss {cw_a1}
+Cw_s1 s1 vss {cw_s1}
 
 * VGA1 TANK
 xld1 v1_out vdd_v1 vss coil l=3n
@@ -62,6 +66,8 @@ XRb2 ivga2 v2_in vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1 m=1
 * VGA2
 xvga2 v2_in ivga2 a2 s2 v2_out vdd vdd_d2 g2 g3 g4 vss vga2
 xlm2 s2 a2 vss coil l={lm2}
+Cw_a2 a2 vss {cw_a2}
+Cw_s2 s2 vss {cw_s2}
 xld2 v2_out vdd_v2 vss coil l=5n   $ DC feed only, the buffer's source is the load
 
 * BUFFER

@@ -33,6 +33,8 @@ def run_startup(folder, cells_text):
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     deck = (ROOT / "tests/cases/startup_case.sp").read_text().format(models=models, root=ROOT, cells=folder / "cells.spice")
     (folder / "startup_case.sp").write_text(deck)
+    # the kit's init, as signoff gives it; without it the same netlist biases differently
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "startup_case.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0 and (folder / "startup.dat").exists(), f"ngspice failed, see {folder / 'run.log'}"

@@ -274,10 +274,6 @@ C {devices/lab_pin.sym} -40 0 0 0 {name=l4 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 50 0 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 -80 0 0 {name=l7 sig_type=std_logic lab=a}
-C {devices/capa.sym} 140 -50 0 0 {name=Cwa
-m=1
-value=10f}
-C {devices/lab_pin.sym} 140 -20 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=Mc
 L=0.15
 W=2.4
@@ -312,11 +308,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 -160 0 0 {name=l12 sig_type=std_logic lab=cas}
 C {devices/lab_pin.sym} 310 -160 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -210 0 1 {name=l14 sig_type=std_logic lab=vdump}
-C {devices/capa.sym} 140 -300 0 0 {name=Cwo
-m=1
-value=15f}
 C {devices/lab_pin.sym} 140 -330 0 1 {name=l15 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 140 -270 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -420 -300 2 1 {name=Rcas
 W=0.69
 L=6
@@ -815,8 +807,4 @@ C {devices/lab_pin.sym} 3500 -680 0 0 {name=l91 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 3590 -680 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -750 0 0 {name=l93 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 800 -610 0 0 {name=l94 sig_type=std_logic lab=s}
-C {devices/capa.sym} 940 10 0 0 {name=Cws
-m=1
-value=10f}
 C {devices/lab_pin.sym} 940 -20 0 1 {name=l95 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 940 40 0 1 {name=l96 sig_type=std_logic lab=vss}
