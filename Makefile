@@ -73,3 +73,22 @@ tank-match: setup netlist
 	$(SIGNOFF) sim signoff/vga2.toml tank --corner tt --schematic
 	$(SIGNOFF) sim $(CONFIG) tank --corner tt --schematic
 	$(PYTHON) benches/tank_match.py --chain $(call tank_run,aquastep) --vga1 $(call tank_run,vga1) --vga2 $(call tank_run,vga2)
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/vga1.gds build/layout/vga2.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUTS)
+
+# Magic exits with 0 after an error in the script, so the log and both GDS files are checked
+$(LAYOUTS) &: layout/vga.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga.tcl </dev/null >build/layout/magic.log 2>&1
+	@! grep -n 'Error' build/layout/magic.log
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds was not written (build/layout/magic.log)"; exit 1; }; done
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS) --out doc/img
