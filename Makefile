@@ -26,11 +26,13 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 # MAIN BENCHES AT THE TYPICAL CORNER
-tt: setup netlist
+tt: setup netlist layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+	$(SIGNOFF) sim signoff/vga1.toml stage --corner tt
+	$(SIGNOFF) sim signoff/vga2.toml stage --corner tt
 
 # WHAT CI RUNS
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -41,37 +43,38 @@ CORNERS_ALL := tt,ss_hot,ss_cold,ff_cold,tt_rclow_cold,tt_rclow_hot,tt_rchigh_co
 JOBS := 4
 
 # Compensation coils: the spread of each pair at every corner, crossed ones too, and its worst corner
-lm-sweep: setup netlist
+lm-sweep: setup netlist layout
 	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --at lm1=0.6n,0.8n,1n,1.2n --at lm2=0.8n,1n,1.2n,1.4n,1.6n
 	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.uncomp/spec/values.csv phase_spread_uncompensated --worst max
 
 # S-parameters at each FET corner crossed with the other R and C corners, at both ends of temperature
-cross-corners: setup netlist
+cross-corners: setup netlist layout
 	$(SIGNOFF) sim $(CROSSED) sp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS)
 	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.sp/spec/values.csv gain_max gain_step phase_spread s11 s22
 
 # Pins through 1 kohm against ideal pins at tt
-pins-ideal: setup netlist
+pins-ideal: setup netlist layout
 	$(SIGNOFF) sim $(CONFIG) sp --corner tt --samples 0 --at rpin=1k,1m
 	$(PYTHON) tools/compare_pins.py build/signoff/aquastep.sim.sp/spec/sp/tt_rpin_1k build/signoff/aquastep.sim.sp/spec/sp/tt_rpin_1m
 
 # Every high pin 20 mV above and 20 mV below the IP's VDD at tt
-pin-level: setup netlist
+pin-level: setup netlist layout
 	$(SIGNOFF) sim $(CONFIG) sp tran_codes --corner tt --samples 0 --at dvhigh=0.02,-0.02
 
 # Interstage voltages and VGA input capacitance at codes 0 and 31, tt
+# on the schematics, because it probes the pin devices by name and extraction renumbers them
 design-run: setup netlist
-	$(SIGNOFF) sim $(CONFIG) design --corner tt
+	$(SIGNOFF) sim $(CONFIG) design --corner tt --schematic
 
 # STAGE BENCHES
 .PHONY: tank-match
 tank_run = build/signoff/$(1).sim.tank/spec/tank/tt
 
 # Tank node impedance at 2.44 GHz in each stage bench against the chain, at tt
-tank-match: setup netlist
-	$(SIGNOFF) sim signoff/vga1.toml tank --corner tt --schematic
-	$(SIGNOFF) sim signoff/vga2.toml tank --corner tt --schematic
-	$(SIGNOFF) sim $(CONFIG) tank --corner tt --schematic
+tank-match: setup netlist layout
+	$(SIGNOFF) sim signoff/vga1.toml tank --corner tt
+	$(SIGNOFF) sim signoff/vga2.toml tank --corner tt
+	$(SIGNOFF) sim $(CONFIG) tank --corner tt
 	$(PYTHON) benches/tank_match.py --chain $(call tank_run,aquastep) --vga1 $(call tank_run,vga1) --vga2 $(call tank_run,vga2)
 
 # LAYOUT

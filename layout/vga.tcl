@@ -25,6 +25,9 @@ set pin_rc {l 4 mim 22.4}
 set shared_pitch 0.44
 set split_pitch 1.01
 
+# Longest unit whose sources are left on li alone
+set li_source 2.0
+
 # HELPERS
 snap internal
 
@@ -35,7 +38,11 @@ proc paint_rect {layer x1 y1 x2 y2} {
 
 proc via {level x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    sky130::via${level}_draw
+    if {$level eq "mcon"} {
+        sky130::mcon_draw vert
+    } else {
+        sky130::via${level}_draw
+    }
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -64,7 +71,7 @@ proc unit_nets {group} {
 
 # STAGE
 proc draw_stage {name stage} {
-    global cascode_rc pin_rc shared_pitch split_pitch
+    global cascode_rc pin_rc shared_pitch split_pitch li_source
     dict with stage {}
 
     foreach {group number} $count {
@@ -75,7 +82,7 @@ proc draw_stage {name stage} {
 
     # Devices, in cells of this stage only: a cell already written by an earlier gds write
     # comes out without its resistor marker (86/20) the second time.
-    device ${name}_unit nfet_01v8_lvt [list w $unit l 0.15 nf 1 guard 0 topc 1 botc 0]
+    device ${name}_unit nfet_01v8_lvt [list w $unit l 0.15 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
     device ${name}_transconductor nfet_01v8 {w 5 l 0.15 nf 20 guard 0}
     device ${name}_replica nfet_01v8 {w 5 l 0.15 nf 1 guard 0 topc 1 botc 0}
     device ${name}_rcas res_high_po_0p69 [list w 0.69 l [dict get $cascode_rc l] guard 0]
@@ -113,9 +120,15 @@ proc draw_stage {name stage} {
             }
         }
         if {!$shared} {
-            # Next to a unit of the same gate and another drain, only the source can be shared
+            # Next to a unit of the same gate and another drain, only the source can be shared.
+            # A unit alone turns its drain toward a drain, so out never faces a or s over a gap.
             lassign [unit_nets [lindex $groups $index+1]] next_gate next_source next_drain
-            if {$next_gate eq $gate && $next_drain ne $drain} {
+            if {$next_gate eq $gate} {
+                set flip [expr {$next_drain ne $drain}]
+            } else {
+                set flip [expr {[lindex $last 3] in {out vdump}}]
+            }
+            if {$flip} {
                 set left $drain
                 set right $source
             } else {
@@ -136,15 +149,16 @@ proc draw_stage {name stage} {
     set mt_y [expr {1.5 + 0.3 + 2.89}]
     set y [expr {$mt_y + 2.89 + 0.35}]
     set buses {}
-    foreach {net width} {a 1.0 s 1.0 vdump 0.5 out 1.0} {
+    foreach {net width} {a 1.0 s 1.0 vdump 0.5} {
         dict set buses $net [list $y [expr {$y + $width}]]
         set y [expr {$y + $width + 0.3}]
     }
     set row_y [expr {$y + 0.3 - $unit_bottom}]
     set pad_top [expr {$row_y + $unit_top + 0.39}]
+    set out_bus [list [expr {$pad_top + 0.4}] [expr {$pad_top + 0.9}]]
     set tracks {}
     set l_max [expr {max([dict get $cascode_rc l], [dict get $pin_rc l])}]
-    set y [expr {max($pad_top + 0.5, 1.2 + 2 * 2.28 + $l_max + 0.6)}]
+    set y [expr {max([lindex $out_bus 1] + 0.5, 1.2 + 2 * 2.28 + $l_max + 0.6)}]
     foreach net [concat cas [lmap pin $pins {set pin ${pin}i}]] {
         dict set tracks $net [list $y [expr {$y + 0.5}]]
         set y [expr {$y + 0.9}]
@@ -171,18 +185,36 @@ proc draw_stage {name stage} {
         place ${name}_unit [lindex $finger 0] $row_y
     }
 
-    # Diffusion columns down to their buses
+    # Diffusion straps
+    # The unit carries li alone on its diffusions, so that out and its neighbours face each other
+    # only on li. Out rises from the top of its strip on metal2, over the gate pads to its bus
+    # above the row; a, s and vdump drop from the bottom on metal1 to their buses below. The
+    # sources of a wide unit keep metal1 up the whole strip, because li alone would degenerate it.
     set columns {}
     foreach finger [lrange $fingers 1 end-1] {
         lassign $finger x gate left right
         dict set columns [format %.3f [expr {$x - 0.22}]] $left
         dict set columns [format %.3f [expr {$x + 0.22}]] $right
     }
+    set top [expr {$row_y + $unit_top}]
+    set bottom [expr {$row_y + $unit_bottom}]
+    set risers {}
     dict for {x net} $columns {
-        lassign [dict get $buses $net] y1 y2
-        paint_rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] [expr {$row_y + $unit_bottom}]
-        via 1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+        if {$net eq "out"} {
+            via mcon [expr {$x - 0.085}] [expr {$top - 0.25}] [expr {$x + 0.085}] [expr {$top - 0.06}]
+            via 1 [expr {$x - 0.13}] [expr {$top - 0.28}] [expr {$x + 0.13}] $top
+            paint_rect m2 [expr {$x - 0.07}] $top [expr {$x + 0.07}] [lindex $out_bus 1]
+            lappend risers $x
+        } else {
+            lassign [dict get $buses $net] y1 y2
+            paint_rect li [expr {$x - 0.085}] [expr {$bottom - 0.45}] [expr {$x + 0.085}] $bottom
+            set strap_top [expr {$net in {a s} && $unit > $li_source ? $top - 0.05 : $bottom - 0.2}]
+            via mcon [expr {$x - 0.085}] [expr {$bottom - 0.45}] [expr {$x + 0.085}] $strap_top
+            paint_rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $bottom
+            via 1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+        }
     }
+    paint_rect m2 $edge [lindex $out_bus 0] [expr {[tcl::mathfunc::max {*}$risers] + 0.07}] [lindex $out_bus 1]
     dict for {net span} $buses {
         set xs [lmap {x n} $columns {if {$n ne $net} continue; set x}]
         if {$net eq "a"} {lappend xs [expr {$mt_x + 4.32}]}
@@ -223,6 +255,9 @@ proc draw_stage {name stage} {
 
     # Dummies: gate and diffusions on one plate to vss
     foreach x [list $row_left $row_right] {
+        foreach side {-1 1} {
+            via mcon [expr {$x + $side * 0.22 - 0.085}] $bottom [expr {$x + $side * 0.22 + 0.085}] $top
+        }
         paint_rect m1 [expr {$x - 0.335}] [expr {$row_y + $unit_bottom}] [expr {$x + 0.335}] [expr {$row_y + $unit_top + 0.39}]
     }
 
@@ -320,7 +355,7 @@ proc draw_stage {name stage} {
 
     # PORTS
     foreach net {a s vdump out} {
-        lassign [dict get $buses $net] y1 y2
+        lassign [dict get [dict merge $buses [list out $out_bus]] $net] y1 y2
         pin $net metal2 $edge $y1 [expr {$edge + 0.5}] $y2
     }
     pin in metal2 [expr {$in_x - 0.18}] 0 [expr {$in_x + 0.18}] 0.5
