@@ -44,7 +44,7 @@ JOBS := 4
 
 # Compensation coils: the spread of each pair at every corner, crossed ones too, and its worst corner
 lm-sweep: setup netlist layout
-	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --at lm1=0.6n,0.8n,1n,1.2n --at lm2=0.8n,1n,1.2n,1.4n,1.6n
+	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --at lm1=0.6n,1n,1.4n --at lm2=0.5n,0.6n,0.7n,0.75n,0.8n,0.9n,1n
 	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.uncomp/spec/values.csv phase_spread_uncompensated --worst max
 
 # S-parameters at each FET corner crossed with the other R and C corners, at both ends of temperature
@@ -65,6 +65,11 @@ pin-level: setup netlist layout
 # on the schematics, because it probes the pin devices by name and extraction renumbers them
 design-run: setup netlist
 	$(SIGNOFF) sim $(CONFIG) design --corner tt --schematic
+
+# Datasheet plots from the last whole signoff run of the IP, and the core pictures
+RUN := signoff run of $(shell date +%F)
+plots: layout-png
+	$(PYTHON) tools/plots.py build/signoff/aquastep/spec doc/img "$(RUN)"
 
 # STAGE BENCHES
 .PHONY: tank-match

@@ -4,9 +4,14 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who read only the specification and
 the plan and worked each case by hand. A second review of the plan added case S1. The table keeps
 every case that held for the plan, how the design answers it, and the test or run that covers it.
-Figures quoted here come from the runs named in the last column; the LM sweep, the pin runs and the
-design run are make targets that are not part of CI, and their recorded results are in
-``doc/design_notes.md``.
+Figures quoted here come from the runs named in the last column; the LM sweep, the crossed corners,
+the tank match, the pin runs and the design run are make targets that are not part of CI, and their
+recorded results are in ``doc/design_notes.md``.
+
+The plan's sections on the drawn cores and the model were reviewed in the same way before they were
+built (R10 to R14), and the first cut was reviewed by reading its files, running its CI script and
+checking figures with independent decks (F1 to F5). Those cases are in the second table. R11, F1
+and F5 come with the model and the datasheet, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +28,11 @@ design run are make targets that are not part of CI, and their recorded results 
        phase spread all fail.
      - row fails
      - LM is a small series coil between S and A, chosen per stage at 2.44 GHz with the real
-       neighbours and the full coil model. The design values are LM1 = 1.0 nH and LM2 = 1.0 nH. The
-       width law and the carry rule are judged on S21 at 2.44 GHz, not on DC fractions.
-     - ``make lm-sweep`` (phase spread, smallest step and gain for each LM pair at tt); rows
-       gain_step, phase_spread, function_codes
+       neighbours and the full coil model. The design values are LM1 = 1.0 nH and LM2 = 0.75 nH,
+       chosen on the extracted cores over every corner. The width law and the carry rule are
+       judged on S21 at 2.44 GHz, not on DC fractions.
+     - ``make lm-sweep`` (phase spread of each LM pair at all 16 corners); rows gain_step,
+       phase_spread, function_codes
    * - R2
      - Pins that drive the switch gates directly leave the G4 gate pole near 3 GHz behind a 1 kohm
        driver. The gate then follows node S, the spread grows to 10 to 19 degrees and the 15 to 16
@@ -45,7 +51,7 @@ design run are make targets that are not part of CI, and their recorded results 
      - margin
      - VGA1 has Wc 10 and Wd 1 units. The VGA1 unit is 6 um wide, which holds node A within 22 mV
        over the codes (design run) and keeps VGA1's own range at 2.44 GHz at 0.39 dB, so the 27 to
-       28 carry is 0.235 dB at tt (``signoff run``). The port table bounds a high pin to VDD within
+       28 carry is 0.235 dB at tt (the first cut's ``signoff run``, on the schematics). The port table bounds a high pin to VDD within
        20 mV.
      - ``make pin-level`` (sp and tran_codes with every pin 20 mV above and 20 mV below VDD); rows
        gain_step_mismatch, gain_step_pin_skew, gain_step_pin_skew_mismatch
@@ -109,6 +115,105 @@ design run are make targets that are not part of CI, and their recorded results 
      - The project's configuration holds the skew as its own rows at every corner and in 30
        mismatch samples. The VGA2 units run at about 0.16 to 0.19 V of saturation voltage in
        velocity saturation, where gm moves less with the gate voltage than the square law says.
-       Under this skew the 15 to 16 step is 0.58 dB at tt and 0.34 dB at ss_cold
-       (``signoff run``).
+       Under this skew the 15 to 16 step was 0.58 dB at tt and 0.34 dB at ss_cold (the first
+       cut's ``signoff run``, on the schematics); with the extracted cores the smallest step
+       under the skew is 0.109 dB, at ss_cold.
      - rows gain_step_pin_skew, gain_step_pin_skew_mismatch
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - The model's .sp run would reuse the transistor script, which prints nothing unless the IP
+       draws 6.65 to 19.95 mA, and which reads exactly 32 codes against code 31. A stage deck with
+       4 or 8 codes, drawing about 9 mA with its neighbours, would crash or print nothing.
+     - row fails
+     - ``meas/sp.py`` takes the number of codes, the reference code and the bench's own supply
+       budget (``--codes``, ``--reference``, ``--idd-ma``), with the same 0.5 to 1.5 window. The
+       stage benches use 4 codes against code 3 with 9.8 mA, and 8 codes against code 7 with
+       9.3 mA. The model's own run, with no supply file, comes with the model.
+     - tests at 4, 8 and 32 codes, a reference other than the highest, a stage read against the
+       whole IP's budget, and arguments that do not fit, in ``tests/test_meas_sp.py``; row
+       stage_phase_spread in both core configurations
+   * - R11
+     - A model that ignores the code has no spread and passes a comparison of spreads, and a fault
+       named on spec:phase_spread never runs the model.
+     - hides a failure
+     - The model prints its own spread and its largest phase error against the transistors, held
+       by the project's rows, and the coil fault gets a second entry on the model's row.
+     - not built yet: comes with the model (listed in ``signoff/pending``)
+   * - R12
+     - With LM only as defaults of the level above, the stage decks and the model fit would keep
+       copies, so a retune or the coil fault would change the product but not the stage rows.
+     - hides a failure
+     - lm1 and lm2 are set once, in ``spice/lm.spice``, which the level above and both stage benches
+       include. The uncompensated bench sets them again after it. The LM values chosen on the
+       extracted cores (LM1 1.0 nH, LM2 0.75 nH) reached every row through that one file.
+     - rows phase_spread and stage_phase_spread (both move with ``spice/lm.spice``); the coil
+       fault that patches it comes with the model
+   * - R13
+     - A 50 ohm port behind the copied tank leaves VGA2's input node near 41 ohm instead of about
+       230 ohm, so the Miller term shrinks and the stage deck reads LM2 wrongly.
+     - margin
+     - Each stage bench drives its copied tank from a kit-device copy of the driving stage's output
+       device, biased from the project's own reference as in the chain, with port 1 at that
+       device's gate. VGA1's bench copies the LNA cascode, VGA2's copies VGA1's transconductor and
+       its units at the highest code. Behind the stage sit its own tank and a copy of the next
+       stage's input device.
+     - ``make tank-match``: the tank node impedance of each stage bench within 5% of the chain's
+       at the stage's lowest and highest codes
+   * - R14
+     - With the schematic's wire loads gone, the wires from the core's A and S ports to the
+       off-core coil are in neither the extraction nor an estimate, and the LM sweep tunes to the
+       wrong capacitance.
+     - margin
+     - ``spice/wires.spice`` gives each A and S wire 2.5 fF, 30 um of 2 um metal3 from the
+       floorplan, in the level above and in both stage benches. The LM sweep ran on the extracted
+       cores with these loads in place.
+     - ``make lm-sweep``; rows phase_spread and stage_phase_spread
+   * - F1
+     - About 30 dB of gain sits ahead of VGA2's transconductor, which clips first at every code:
+       input P1dB near -34 dBm, and HD2 of -30 dBc at -50 dBm. The specification has no linearity
+       row.
+     - product gap
+     - The datasheet will report input P1dB, HD2 and HD3 at codes 0, 15 and 31 at tt from a
+       recorded make target.
+     - not built yet: comes with the datasheet
+   * - F2
+     - A deck run outside signoff without the kit's ngspice init gives another operating point on
+       the same netlist.
+     - test hazard
+     - The start-up case test writes the kit's init lines into its run folder. Every make target
+       runs through ``signoff sim``, and the command benches run under signoff's own init. With the
+       init the start-up case's reference ends at 100.97 uA instead of 100.65 uA; the intact
+       reference still settles at once and the case without the start-up device still ends at
+       0 uA with no figure.
+     - ``tests/test_startup_case.py``
+   * - F3
+     - The locked corners pair each FET corner with one R and C corner, which is the worst for gain
+       but not always for phase.
+     - robustness
+     - ``make cross-corners`` runs sp at every FET corner crossed with the other R and C corners, at
+       -40 and 85 C. Every row holds there on the extracted cores; the worst spread is 3.61 degrees
+       at ff with high R and C at -40 C. The 3 degree stretch is missed in three crossed cases,
+       written down in ``doc/design_notes.md``. LM was chosen for the smallest worst case over all
+       16 corners.
+     - ``make cross-corners``; ``make lm-sweep``
+   * - F4
+     - The reference resistor is 0.6 squares of res_high_po at a width outside the kit's standard
+       set, and the reference is already 29% low at ss_cold against a 30% guard.
+     - margin
+     - IREF is not drawn yet. When it is, the resistor becomes several squares of a standard width,
+       checked at ss_cold.
+     - not built yet: comes with the drawn reference
+   * - F5
+     - Rollet K is computed by hand and no Touchstone file is written.
+     - ecosystem
+     - K from scikit-rf's own stability, and a make target that writes one Touchstone file per code.
+     - not built yet: comes with the datasheet

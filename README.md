@@ -6,9 +6,10 @@ steers its cascode current between the output and a dump device through binary-w
 switches, and a small compensation coil between the switch sources and the cascode node keeps the
 insertion phase within 6 degrees over all codes without trim.
 
-This is the first cut: every block is transistors on sky130A, simulated from xschem schematics at
-four corners and in mismatch. The VGA cores are not drawn yet, and the Verilog-A model does not
-exist yet; both stand in `signoff/pending`.
+Every block is transistors on sky130A. The two VGA cores are drawn in Magic by `layout/vga.tcl`,
+and their extracted netlists (capacitance only) replace the schematics in every row; the reference,
+the LNA and the buffer are simulated from their xschem schematics. The Verilog-A model does not
+exist yet, and it stands in `signoff/pending`.
 
 ```
           VDD (1.7 to 1.9 V): a decoupled branch for every tank and dump drain, and a damping leg
@@ -29,45 +30,54 @@ RFIN ─┤├─ LNA ───┤├─ VGA1 ───┤├─ VGA2 ───�
 
 ## Results
 
-Every row of the specification's limits, and the project's own pin-skew rows, from
-`signoff run signoff/aquastep.toml` (the CI job) of 2026-12-19, on the schematic netlists. The tt
-column is the typical corner (1.8 V, 27 C); for mismatch rows it is the worst of 30 samples at tt.
-The last column is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold).
+Every row of the specification's limits, and the project's own rows, from the CI job of 2026-12-19
+(`make test`, whose `signoff run` on each configuration ends the job). Every IP row was simulated
+with VGA1 and VGA2 extracted from their layouts and the reference, the LNA and the buffer as
+schematics; the stage rows judge each extracted core alone. The tt column is the typical corner
+(1.8 V, 27 C); for mismatch rows it is the worst of 30 samples at tt. The last column is the worst
+over the four corners (tt, ss_hot, ss_cold, ff_cold).
 
-| Row | Limit | tt | Worst |
-|---|---|---|---|
-| gain_max (S21 at code 31) | at least 10 dB | 20.33 dB | 14.16 dB at ss_cold |
-| gain_range | at least 12 dB | 18.40 dB | 17.95 dB at ss_cold |
-| gain_step (smallest of the 31 steps) | at least 0.01 dB | 0.108 dB | 0.095 dB at ss_cold |
-| gain_step_mismatch | at least 0.01 dB | 0.097 dB | 0.097 dB, tt sample 22 |
-| phase_spread | at most 6 deg | 1.46 deg | 1.72 deg at ff_cold |
-| phase_spread_mismatch | at most 6 deg | 1.78 deg | 1.78 deg, tt sample 6 |
-| phase_spread_stretch | at most 3 deg | 1.46 deg | 1.72 deg at ff_cold |
-| phase_spread_uncompensated (both coils shorted) | printed only | 5.77 deg | tt only |
-| noise_figure (code 31, 290 K source) | at most 5.5 dB | 2.87 dB | 4.19 dB at ss_hot |
-| s11 (all codes) | at most -10 dB | -23.4 dB | -15.2 dB at ff_cold |
-| s22 (all codes) | at most -10 dB | -18.4 dB | -14.3 dB at ss_hot |
-| rollet_k (0.1 to 10 GHz, all codes) | above 1 | 1309 | 316 at ff_cold |
-| rollet_delta | below 1 | 0.81 | 0.86 at ff_cold |
-| reference_loop | at most 0.9 | 0.51 | 0.52 at ff_cold |
-| startup (ramps of 1 us and 100 us) | at most 5 us | 0 us | 0.002 us at ss_cold |
-| power | at most 28 mW | 23.85 mW | tt only |
-| function (transient gain, code 31) | at least 10 dB | 20.72 dB | 15.22 dB at ss_cold |
-| function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.106 dB | tt only |
-| model_agreement | at most 1.5 deg | not built | pending |
-| gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.115 dB | 0.104 dB at ss_cold |
-| gain_step_pin_skew_mismatch | at least 0.01 dB | 0.106 dB | 0.106 dB, tt sample 22 |
+| Row | Limit | tt | Worst | Run |
+|---|---|---|---|---|
+| gain_max (S21 at code 31) | at least 10 dB | 20.41 dB | 14.02 dB at ss_cold | aquastep |
+| gain_range | at least 12 dB | 18.45 dB | 18.13 dB at ss_cold | aquastep |
+| gain_step (smallest of the 31 steps) | at least 0.01 dB | 0.112 dB | 0.099 dB at ss_cold | aquastep |
+| gain_step_mismatch | at least 0.01 dB | 0.106 dB | 0.106 dB, tt sample 16 | aquastep |
+| phase_spread | at most 6 deg | 1.54 deg | 1.97 deg at ss_cold | aquastep |
+| phase_spread_mismatch | at most 6 deg | 1.90 deg | 1.90 deg, tt sample 25 | aquastep |
+| phase_spread_stretch | at most 3 deg | 1.54 deg | 1.97 deg at ss_cold | aquastep |
+| phase_spread_uncompensated (both coils shorted) | printed only | 4.15 deg | tt only | aquastep |
+| noise_figure (code 31, 290 K source) | at most 5.5 dB | 2.88 dB | 4.21 dB at ss_hot | aquastep |
+| s11 (all codes) | at most -10 dB | -23.5 dB | -15.2 dB at ff_cold | aquastep |
+| s22 (all codes) | at most -10 dB | -18.4 dB | -14.3 dB at ss_hot | aquastep |
+| rollet_k (0.1 to 10 GHz, all codes) | above 1 | 1271 | 301 at ff_cold | aquastep |
+| rollet_delta | below 1 | 0.81 | 0.86 at ff_cold | aquastep |
+| reference_loop | at most 0.9 | 0.51 | 0.52 at ff_cold | aquastep |
+| startup (ramps of 1 us and 100 us) | at most 5 us | 0 us | 0.003 us at ss_cold | aquastep |
+| power | at most 28 mW | 23.89 mW | tt only | aquastep |
+| function (transient gain, code 31) | at least 10 dB | 20.84 dB | 15.12 dB at ss_cold | aquastep |
+| function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.110 dB | tt only | aquastep |
+| model_agreement | at most 1.5 deg | not built | pending | aquastep |
+| gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.119 dB | 0.109 dB at ss_cold | aquastep |
+| gain_step_pin_skew_mismatch | at least 0.01 dB | 0.115 dB | 0.115 dB, tt sample 13 | aquastep |
+| stage_phase_spread, VGA1 alone (4 codes) | at most 6 deg | 0.66 deg | 0.66 deg at tt | vga1 |
+| stage_phase_spread, VGA2 alone (8 codes) | at most 6 deg | 0.94 deg | 1.00 deg at ss_hot | vga2 |
+
+The Run column names the configuration in `signoff/`. Both drawn cores pass DRC in the kit's KLayout
+deck and in Magic's full rules, and match their schematics in LVS; `signoff run` ends in SIGNOFF PASS
+on `vga1.toml` and `vga2.toml`, and in SIGNOFF OPEN on `aquastep.toml`, where only the model's row
+is open.
 
 The datasheet is in `doc/datasheet.md`, the design review in `doc/design_review.rst` and the design
 notes in `doc/design_notes.md`.
 
 ## Running it
 
-The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT` and `signoff`, the
-project's sign-off command. Python 3 with numpy, scikit-rf, pytest and matplotlib is installed by
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and
+`signoff`, the project's sign-off command. Python 3 with numpy, scikit-rf, pytest and matplotlib is installed by
 both commands below.
 
-Run the main benches at the typical corner:
+Run the main benches at the typical corner, with both cores drawn and extracted:
 
     make tt
 
@@ -81,24 +91,27 @@ the pending list):
 ## Sign-off
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
-project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The first cut ends in
-`SIGNOFF OPEN`, because the items in `signoff/pending` (the model, the drawn VGA cores and the
-faults that come with them) are not built yet.
+project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The IP's configuration
+ends in `SIGNOFF OPEN`, because the items in `signoff/pending` (the model, its rows and its coil
+fault) are not built yet.
 
-Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils),
-`make pins-ideal` (pin driver against ideal pins), `make pin-level` (every pin 20 mV above and
-below VDD) and `make design-run` (interstage voltages and VGA input capacitance). Their recorded
-results are in `doc/design_notes.md`.
+Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils at every
+corner, crossed ones too), `make cross-corners` (sp at each FET corner crossed with the other R and C
+corners), `make tank-match` (stage benches against the chain), `make pins-ideal` (pin driver against
+ideal pins), `make pin-level` (every pin 20 mV above and below VDD), `make design-run` (interstage
+voltages and VGA input capacitance) and `make plots` (datasheet plots and core pictures). Their
+recorded results are in `doc/design_notes.md`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: iref, lna, vga1, vga2, buf |
-| `spice/` | the level above the leaves (`aquastep.spice`) and the coil model (`coil.spice`) |
-| `benches/` | ngspice decks, and the loop and design-run commands |
+| `layout/` | the Magic script that draws both VGA cores |
+| `spice/` | the level above the leaves (`aquastep.spice`), its supply branches and tanks (`chain.spice`), the compensation coils (`lm.spice`), the core-to-coil wires (`wires.spice`) and the coil model (`coil.spice`) |
+| `benches/` | ngspice decks, the stage benches, the loop and design-run commands, and the crossed corners |
 | `meas/` | measurement scripts that the benches run as post scripts |
 | `tests/` | script tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/` | plots and the pin comparison |
+| `signoff/` | the configurations of the IP and of each drawn core, the locked limits and the pending list |
+| `tools/` | plots, core pictures, sweep tables and the pin comparison |
 | `doc/` | datasheet, design review and design notes |

@@ -1,12 +1,14 @@
 # Design notes
 
-These notes keep each design failure met on the way to the first cut, with its cause and fix, and
-the recorded results of the design runs that are make targets rather than CI rows.
+These notes keep each design failure met on the way to the first cut and to the drawn VGA cores,
+with its cause and fix, and the recorded results of the design runs that are make targets rather
+than CI rows.
 
 The figures in the failure notes come from prototype runs: plain ngspice at tt (and at the four
 corners where a note says so) on a hand-written netlist of the same cells before they were drawn in
-xschem, with the same kit models, coil model and bench network. The recorded design runs at the end
-were made on the schematic netlists on 2026-12-19.
+xschem, with the same kit models, coil model and bench network. The first cut's recorded design runs
+were made on the schematic netlists on 2026-12-19. The section on the drawn cores, at the end, was
+run on the extracted cores on the same day, with `signoff sim` and the make targets it names.
 
 ## Failures met and fixed
 
@@ -68,9 +70,12 @@ taken:
 - The loop bench received only the reference's netlist, while its deck instantiates the whole IP; it
   now lists every leaf cell.
 
-## Recorded design runs
+## Recorded design runs of the first cut
 
-### LM sweep (`make lm-sweep`, tt)
+These ran on the schematic netlists before the cores were drawn. The pin runs and the design run
+were not repeated on the extracted cores.
+
+### LM sweep (`make lm-sweep` as it then was, tt)
 The uncompensated bench with LM1 and LM2 set, on the schematic netlists:
 
 | LM1 (nH) | LM2 0.6 | LM2 0.8 | LM2 1.0 | LM2 1.2 | LM2 1.4 |
@@ -83,7 +88,8 @@ The uncompensated bench with LM1 and LM2 set, on the schematic netlists:
 Phase spread in degrees. Over the whole grid the smallest step stays between 0.107 and 0.109 dB and
 the lowest band gain at code 31 between 20.26 and 20.37 dB. LM2 sets the spread. LM1 moves it by
 0.07 degrees from 0.5 to 2 nH, because VGA1's switches carry only 3 of its 14 units, so the smaller
-1.0 nH coil is kept. The design values are LM1 = 1.0 nH and LM2 = 1.0 nH.
+1.0 nH coil is kept. The first cut's values were LM1 = 1.0 nH and LM2 = 1.0 nH; the drawn cores
+changed LM2 (below).
 
 ### Pins through 1 kohm against ideal pins (`make pins-ideal`, tt)
 Across all 32 codes and the band, S21 differs by at most 0.0002 dB and 0.0035 degrees, well inside
@@ -101,6 +107,9 @@ Every row held. The same target also ran the pin-skew row with the common offset
 (+20 mV) and 0.108 dB (-20 mV).
 
 ### Design run (`make design-run`, tt)
+The design run now runs on the schematics (`--schematic`), because it probes the pin devices by
+name and extraction renumbers them.
+
 Voltage at each interstage node against the incident wave at RFIN, at 2.44 GHz:
 
 | Node | Code 0 | Code 31 |
@@ -128,3 +137,135 @@ gate capacitance of the units on that pin the MIM is 186 to 744 times larger wit
 
 VGA2's input capacitance falls by 15 fF from code 0 to 31, the Miller term that LM2 absorbs
 together with node A's own term. VGA1's moves by 3 fF.
+
+## Drawn cores
+
+Both VGA leaves are drawn by `layout/vga.tcl`. Every row of the IP and both stage rows are judged
+with their extracted netlists (capacitance only) in place of the schematics.
+
+### Failures met and fixed
+
+#### Out coupled to S and A in the first drawing
+- Seen: on the first drawing, VGA2's stage bench read a phase spread of 8.2 degrees at tt
+  (1.6 degrees on the schematic), and the whole chain 10.1 degrees. The extraction held 11.9 fF
+  from out to S in VGA2 and 15.9 fF from A to out in VGA1. Deleting only the out-to-S capacitor
+  from the extracted netlist brought VGA2's stage back to 1.0 degree.
+- Cause: every out diffusion carried a metal1 strip 0.21 um from its S or A neighbour, the out
+  columns ran down beside the S and A columns to an out bus below the row, and every S and A
+  column crossed that bus. At code 0 only VGA2's two Mc units conduct, and this capacitance
+  bypasses them with a phase lead. LM cannot cancel it: LM2 from 0.3 to 3 nH moved the stage's
+  spread from 5.5 to 17.9 degrees, never below the schematic's.
+- Fix: the units carry li alone on their diffusions. Out rises to its own bus above the row, and
+  A, S and the dump drains drop to buses below. A unit with no neighbour of its own gate turns its
+  drain toward its neighbour's drain. VGA2's out-to-S fell to 2.6 fF and its A-to-out to 0.2 fF,
+  VGA1's A-to-out to 5.3 fF, and VGA2's stage spread to 0.95 degrees. About 2.3 fF of out-to-S is
+  left inside VGA2's 28 switch units (81 aF a facing on li alone, from a two-finger test cell).
+  VGA1's 6 um units keep metal1 on their sources, because 6 um of li alone would degenerate them.
+
+#### The LM null moved with the drawing
+- Seen: with the drawn cores and the first cut's LM2 of 1.0 nH, the chain's spread at tt was
+  2.69 degrees, against 1.38 degrees on the schematics.
+- Cause: the residual coupling inside the units and the core-to-coil wire loads move the null.
+- Fix: LM2 = 0.75 nH, chosen by the sweep below for the smallest worst case over all 16 corners.
+
+#### Layout rules and tool faults
+- Magic 8.3.629 drops the resistor marker (86/20) from a cell that a second `gds write` of the
+  same session writes again, so VGA2's resistors came out as res_generic_po and only LVS saw it
+  (the KLayout deck did not). Each core now draws its own device cells.
+- The via3 landing of a MIM's top-plate tab broke capm.11 and capm.2b_a. The landing sits 1.2 um
+  below the plate, which keeps it 1.34 um or more from capm.
+- The p-tap ring with full via coverage and an off-grid centre broke mcon.2 and met1.1 at its
+  corners. Its vias cover 90% and its top is rounded to 0.01 um.
+- A metal1 strap wider than 3 um over a long gate run broke met1.3 next to the diffusion straps.
+  Each gate pad now has its own 0.29 um strap.
+- Magic exits with 0 after an error in a script, so `make layout` checks the log for errors and
+  that both GDS files were written.
+
+### Bench and flow notes
+- The gain-code slip (G3 and G4 exchanged in the VGA2 schematic) was caught by spec:gain_step
+  while the rows simulated the schematic. With the extracted core in place it no longer moves any
+  row: the faults check on `signoff/aquastep.toml` reported that no item of spec:gain_step went
+  from pass to fail. The schematic is now LVS's reference, so the same patch is named on lvs in
+  `signoff/vga2.toml`, where it is caught.
+- VGA2's stage bench reads more spread than VGA2's share of the chain (1.63 against 0.87 degrees
+  at tt on the schematics). In the chain the LNA's supply ripple partly cancels VGA1's, and the
+  stage bench has no LNA. With an ideal supply both read 0.81 to 0.82 degrees, and with the LNA
+  copy and its tank added ahead of the VGA1 copy the bench read 0.866 degrees. We keep the bench
+  as it stands, with the port at the driving device's gate, because it errs on the side of the
+  row.
+- The extraction is capacitance only. An RC extraction of VGA1 (a design run, not the signed-off
+  view) gave 0.8 dB less stage gain at tt and a spread of 0.98 instead of 0.66 degrees. Metal1 on
+  VGA1's li drains changed neither figure, so the loss is not in those drains. This was not
+  followed further.
+
+### LM sweep on the extracted cores (`make lm-sweep`)
+The uncompensated bench with LM1 and LM2 set, at all 16 corners of `benches/cross_corners.toml`
+(the four locked corners and twelve crossed ones), worst phase spread in degrees:
+
+| LM2 (nH) | tt | worst locked corner | ss, low R and C, 85 C | ff, high R and C, -40 C | worst of 16 |
+|---|---|---|---|---|---|
+| 0.5 | 1.86 | 2.33 (ff_cold) | 4.59 | 2.19 | 4.59 |
+| 0.6 | 1.50 | 1.72 (ff_cold) | 4.18 | 2.76 | 4.18 |
+| 0.7 | 1.36 | 1.79 (ss_cold) | 3.77 | 3.33 | 3.77 |
+| 0.72 | 1.43 | 1.86 (ss_cold) | 3.69 | 3.44 | 3.69 |
+| 0.75 | 1.54 | 1.97 (ss_cold) | 3.57 | 3.61 | 3.61 |
+| 0.78 | 1.66 | 2.09 (ss_cold) | 3.45 | 3.78 | 3.78 |
+| 0.8 | 1.74 | 2.17 (ss_cold) | 3.36 | 3.90 | 3.90 |
+| 1.0 | 2.69 | 3.01 (ss_cold) | 2.54 | 5.03 | 5.03 |
+
+LM1 at 1.0 nH. The 0.72, 0.75 and 0.78 nH lines come from a finer run of the same bench. The worst
+case over all corners is set by two crossed corners that pull in opposite directions: ss with low R
+and C at 85 C wants a larger LM2, ff with high R and C at -40 C a smaller one. They balance at
+0.75 nH, where the worst case is 3.61 degrees. At tt alone the best would be 0.7 nH, which leaves
+3.77 degrees at the crossed corner, so we chose 0.75 nH. LM1 matters little, because VGA1's
+switches carry 3 of its 14 units: from 0.6 to 1.4 nH it lowers the worst case by 0.06 to 0.11
+degrees over the grid (0.03 degrees from 1.0 to 1.4 nH at LM2 = 0.7 nH). That is not worth the
+larger coil, so LM1 stays at 1.0 nH. On the schematics the same sweep had given a worst case of
+4.21 degrees at LM2 = 1.0 nH and 4.27 degrees at 1.2 nH.
+
+### Crossed corners (`make cross-corners`)
+sp at each FET corner crossed with the other R and C corners, at -40 and 85 C and the FET corner's
+own supply, with LM1 = 1.0 nH and LM2 = 0.75 nH, on the extracted cores:
+
+| Corner | S21 at code 31 (dB) | smallest step (dB) | phase spread (deg) | S11 (dB) | S22 (dB) |
+|---|---|---|---|---|---|
+| tt, low R and C, -40 C | 22.60 | 0.106 | 1.53 | -17.8 | -18.5 |
+| tt, low R and C, 85 C | 21.89 | 0.111 | 2.58 | -18.3 | -18.7 |
+| tt, high R and C, -40 C | 16.18 | 0.108 | 2.58 | -16.9 | -16.9 |
+| tt, high R and C, 85 C | 15.49 | 0.112 | 2.03 | -16.7 | -14.7 |
+| ss, typical R and C, -40 C | 18.85 | 0.100 | 1.29 | -24.6 | -18.6 |
+| ss, typical R and C, 85 C | 19.55 | 0.107 | 2.25 | -24.9 | -16.8 |
+| ss, low R and C, -40 C | 20.67 | 0.096 | 2.28 | -17.9 | -18.1 |
+| ss, low R and C, 85 C | 21.13 | 0.104 | 3.57 | -17.6 | -18.2 |
+| ff, typical R and C, -40 C | 26.24 | 0.130 | 2.99 | -19.5 | -20.4 |
+| ff, typical R and C, 85 C | 21.33 | 0.140 | 2.24 | -21.8 | -18.9 |
+| ff, high R and C, -40 C | 22.05 | 0.128 | 3.61 | -18.1 | -17.7 |
+| ff, high R and C, 85 C | 17.14 | 0.136 | 3.01 | -16.6 | -15.8 |
+
+Every row of the specification holds at every crossed corner. The 3 degree stretch is missed in
+three cases: ff with high R and C at -40 C (3.61 degrees) and at 85 C (3.01 degrees), and ss with
+low R and C at 85 C (3.57 degrees). In each of them the R and C corner lies at the opposite end
+from the FET corner. We have not separated the cause further.
+
+### Tank match (`make tank-match`)
+The impedance of the tank node in front of each stage at 2.44 GHz, in the stage bench and in the
+chain, on the extracted cores at tt. The stage bench's copies sit at their highest code, so the
+stage's lowest and highest codes are matched with the chain codes that hold the other stage at its
+highest.
+
+| Stage | Node | Stage code | Chain code | Stage bench | Chain | Off by |
+|---|---|---|---|---|---|---|
+| VGA1 | lna_out | 0 | 28 | 154.3 ohm at -26.35 deg | 152.1 ohm at -27.04 deg | 1.9% |
+| VGA1 | lna_out | 3 | 31 | 154.9 ohm at -26.04 deg | 152.7 ohm at -26.72 deg | 1.9% |
+| VGA2 | v1_out | 0 | 3 | 160.6 ohm at -21.42 deg | 155.8 ohm at -21.48 deg | 3.1% |
+| VGA2 | v1_out | 7 | 31 | 163.9 ohm at -20.07 deg | 160.9 ohm at -20.33 deg | 1.9% |
+
+All four lie within 5% at tt. The same benches run by hand at the other locked corners stay within
+1.4% at ss_hot and ss_cold. At ff_cold VGA2's code 0 misses, 6.6% off, and the other three lie
+within 3.8%. That miss is the supply coupling described under the bench notes above.
+
+### Start-up case under the kit's init
+The start-up case test now writes the kit's ngspice init into its run folder. With it the intact
+reference ends at 100.97 uA (100.65 uA without) and settles at once in both, and the case without
+the start-up device ends at 0 uA with no figure printed, as before.
+
