@@ -67,7 +67,7 @@ design-run: setup netlist
 	$(SIGNOFF) sim $(CONFIG) design --corner tt --schematic
 
 # Datasheet plots from the last whole signoff run of the IP, and the core pictures
-RUN := signoff run of $(shell date +%F)
+RUN = signoff run of $(shell date +%F)
 plots: layout-png
 	$(PYTHON) tools/plots.py build/signoff/aquastep/spec doc/img "$(RUN)"
 

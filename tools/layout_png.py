@@ -29,9 +29,7 @@ def draw(gds, png, width):
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "1.5")
     view.load_layout(str(gds), True)
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if lyp.exists():
-        view.load_layer_props(str(lyp))
+    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current().dup()
