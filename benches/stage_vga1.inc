@@ -16,8 +16,8 @@ xtank2 v1_out vdd_v1 v2_in ivga2 0 tank
 .include stage_vga2_copy.inc
 
 * PINS
-Vstage0 b0 0 0
-Vstage1 b1 0 0
+Vcode0 b0 0 0
+Vcode1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 0

@@ -19,6 +19,6 @@ xtank2 v1_out vdd_v1 v2_in ivga2 0 tank
 * PINS
 Vb0 b0 0 0
 Vb1 b1 0 0
-Vstage0 b2 0 0
-Vstage1 b3 0 0
-Vstage2 b4 0 0
+Vcode0 b2 0 0
+Vcode1 b3 0 0
+Vcode2 b4 0 0

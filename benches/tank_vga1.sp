@@ -23,8 +23,8 @@ echo "lna_out_ohm_code0 = $&ohm"
 echo "lna_out_deg_code0 = $&deg"
 
 * CODE 3
-alter vstage0 dc = 1
-alter vstage1 dc = 1
+alter vcode0 dc = 1
+alter vcode1 dc = 1
 ac lin 1 2.44e9 2.44e9
 let z = v(lna_out)
 wrdata tank_lna_out_3.dat z

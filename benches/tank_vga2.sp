@@ -23,9 +23,9 @@ echo "v1_out_ohm_code0 = $&ohm"
 echo "v1_out_deg_code0 = $&deg"
 
 * CODE 7
-alter vstage0 dc = 1
-alter vstage1 dc = 1
-alter vstage2 dc = 1
+alter vcode0 dc = 1
+alter vcode1 dc = 1
+alter vcode2 dc = 1
 ac lin 1 2.44e9 2.44e9
 let z = v(v1_out)
 wrdata tank_v1_out_7.dat z
