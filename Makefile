@@ -2,13 +2,13 @@ PYTHON := python3
 SIGNOFF := signoff
 CONFIG := signoff/aquastep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp uncomp stab noise power startup loop tran tran_codes
+BENCHES := sp uncomp stab noise power startup loop tran tran_codes model
 CELLS := iref lna vga1 vga2 buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: setup netlist tt test lm-sweep cross-corners pins-ideal pin-level design-run plots
+.PHONY: setup netlist model tt test lm-sweep cross-corners pins-ideal pin-level design-run plots
 
 # SET-UP
 setup:
@@ -25,14 +25,23 @@ build/spice/%.spice: xschem/%.sch
 	rm -f build/spice/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# VERILOG-A MODEL
+OSDI := build/model/aquastep.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/aquastep.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # MAIN BENCHES AT THE TYPICAL CORNER
-tt: setup netlist layout
+tt: setup netlist layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 	$(SIGNOFF) sim signoff/vga1.toml stage --corner tt
 	$(SIGNOFF) sim signoff/vga2.toml stage --corner tt
 
 # WHAT CI RUNS
-test: setup netlist layout
+test: setup netlist layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -71,6 +80,12 @@ RUN = signoff run of $(shell date +%F)
 plots: layout-png
 	$(PYTHON) tools/plots.py build/signoff/aquastep/spec doc/img "$(RUN)"
 
+# Datasheet tables from the same runs and the crossed-corner run, written between their markers
+.PHONY: tables
+CROSSED_RUN = crossed-corner run (make cross-corners)
+tables:
+	$(PYTHON) tools/datasheet_tables.py build/signoff/aquastep build/signoff/vga1 build/signoff/vga2 --crossed build/signoff/cross_corners.sim.sp --run "$(RUN)" --crossed-run "$(CROSSED_RUN)" --datasheet doc/datasheet.md
+
 # STAGE BENCHES
 .PHONY: tank-match
 tank_run = build/signoff/$(1).sim.tank/spec/tank/tt
@@ -81,6 +96,19 @@ tank-match: setup netlist layout
 	$(SIGNOFF) sim signoff/vga2.toml tank --corner tt
 	$(SIGNOFF) sim $(CONFIG) tank --corner tt
 	$(PYTHON) benches/tank_match.py --chain $(call tank_run,aquastep) --vga1 $(call tank_run,vga1) --vga2 $(call tank_run,vga2)
+
+# LINEARITY AND TOUCHSTONE
+.PHONY: linearity touchstone
+STAB_RUN := build/signoff/aquastep.sim.stab/spec/stab/tt
+
+# Input compression point and harmonics at codes 0, 15 and 31, tt, one simulation for each code
+linearity: setup netlist layout
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 --at code=0,15,31 -j 3
+
+# S-parameters from 0.1 to 10 GHz at tt, one Touchstone file for each code
+touchstone: setup netlist layout
+	$(SIGNOFF) sim $(CONFIG) stab --corner tt --samples 0
+	$(PYTHON) tools/touchstone.py $(STAB_RUN) build/touchstone --corner tt
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

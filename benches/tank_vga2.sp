@@ -1,4 +1,5 @@
 * VGA2 alone: impedance of the VGA1 tank node at 2.44 GHz, at the stage's lowest and highest codes
+.include ../build/spice/iref.spice
 .include stage_vga2.inc
 Vport1 p1 0 dc 0 ac 0 portnum 1 z0 50
 Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50

@@ -11,7 +11,7 @@ def figures(networks):
 
     # Rollet
     delta = s11 * s22 - s12 * s21
-    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+    k = np.array([network.stability for network in networks])
 
     return {"k_min": k.min(), "delta_max": np.abs(delta).max()}
 

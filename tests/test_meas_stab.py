@@ -51,6 +51,21 @@ def test_unilateral_match():
     assert stab.figures(networks) == pytest.approx({"k_min": 1.25, "delta_max": 0.5})
 
 
+def rollet_k(s):
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+
+
+def test_k_matches_rollet_by_hand():
+    # K comes from scikit-rf; Rollet's formula written out here checks it on scattered networks.
+    rng = np.random.default_rng(7)
+    s = rng.uniform(0.05, 0.9, (32, 3, 2, 2)) * np.exp(2j * np.pi * rng.uniform(size=(32, 3, 2, 2)))
+    frequency = skrf.Frequency.from_f(FREQUENCY, unit="Hz")
+    networks = [skrf.Network(frequency=frequency, s=code) for code in s]
+    assert stab.figures(networks)["k_min"] == pytest.approx(rollet_k(s).min(), rel=1e-12)
+
+
 # SUPPLY GUARD
 
 def test_dead_supply_prints_no_figure(tmp_path):

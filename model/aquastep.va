@@ -1,0 +1,217 @@
+// Aquastep as a small-signal two-port whose 32 gain codes come from the five gain pins.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
+    inout rfin, rfout, g4, g3, g2, g1, g0, vdd, vss;
+    electrical rfin, rfout, g4, g3, g2, g1, g0, vdd, vss;
+
+    // first tank, VGA1, second tank, VGA2, VGA2's output node
+    electrical t1, gate1, a1, s1, t2, gate2, a2, s2, t3;
+    // supply branches of the first tank, VGA1's tank and dump, VGA2's feed and dump, the buffer
+    electrical lna, v1, d1, v2, d2, buf, damp;
+    // coil currents, one volt per ampere
+    electrical i_tank1, i_tank2, i_feed, i_lm1, i_lm2;
+
+    // PORTS AND END BLOCKS
+    // A complex value is realised at f0 as its real part and a quadrature part that scales with frequency.
+    parameter real f0 = 2.44e9;
+    parameter real yin_re = 0.02;       // RFIN to VSS
+    parameter real yin_im = 0.0;
+    parameter real lna_re = 0.0;        // current into the first tank per volt at RFIN
+    parameter real lna_im = 0.0;
+    parameter real yout_re = 0.02;      // RFOUT to VSS
+    parameter real yout_im = 0.0;
+    parameter real buf_re = 0.0;        // current out of RFOUT per volt at VGA2's output
+    parameter real buf_im = 0.0;
+    parameter real bufsup_re = 0.0;     // current out of RFOUT per volt on the buffer's branch
+    parameter real bufsup_im = 0.0;
+    parameter real kbuf_re = 0.0;       // current from the buffer's supply branch per volt at VGA2's output
+    parameter real kbuf_im = 0.0;
+
+    // COILS
+    parameter real coil_q = 10.0;
+    parameter real coil_end = 1e-5;     // farad per henry at each end
+    parameter real tank_l = 3e-9;
+    parameter real feed_l = 5e-9;
+    parameter real lm1 = 1e-9;
+    parameter real lm2 = 0.75e-9;
+    parameter real cw_a1 = 2.5e-15;     // wires from each core to its coil
+    parameter real cw_s1 = 2.5e-15;
+    parameter real cw_a2 = 2.5e-15;
+    parameter real cw_s2 = 2.5e-15;
+
+    // VGA1
+    parameter integer cascode1 = 10;
+    parameter integer dump1 = 1;
+    parameter real gm1_re = 0.025;     // transconductor
+    parameter real gm1_im = 0.0;
+    parameter real cgd1 = 0.0;
+    parameter real ca1 = 0.0;
+    parameter real gtop1 = 0.02;        // every conducting unit together, at the highest code
+    parameter real ntop1 = 14;
+    parameter real beta1 = 0.5;
+    parameter real cs0_1 = 0.0;
+    parameter real csunit1 = 0.0;
+    parameter real cc1 = 1e-12;         // coupling from the first tank
+    parameter real cg1 = 0.0;
+    parameter real gg1 = 0.0;
+    parameter real gt1 = 0.01;          // first tank
+    parameter real ct1 = 1e-12;
+    parameter real etac1_re = 1.0;      // share of each path's current that leaves at the output
+    parameter real etac1_im = 0.0;
+    parameter real etas1_re = 1.0;
+    parameter real etas1_im = 0.0;
+    parameter real g_out1 = 0.0;       // the core's own output admittance with no switch on
+    parameter real c_out1 = 0.0;
+    parameter real g_out_unit1 = 0.0;  // added by each switch unit that is on
+    parameter real c_out_unit1 = 0.0;
+
+    // VGA2
+    parameter integer cascode2 = 2;
+    parameter integer dump2 = 22;
+    parameter real gm2_re = 0.025;     // transconductor
+    parameter real gm2_im = 0.0;
+    parameter real cgd2 = 0.0;
+    parameter real ca2 = 0.0;
+    parameter real gtop2 = 0.02;
+    parameter real ntop2 = 52;
+    parameter real beta2 = 0.5;
+    parameter real cs0_2 = 0.0;
+    parameter real csunit2 = 0.0;
+    parameter real cc2 = 1e-12;
+    parameter real cg2 = 0.0;
+    parameter real gg2 = 0.0;
+    parameter real gt2 = 0.01;          // second tank
+    parameter real ct2 = 1e-12;
+    parameter real etac2_re = 1.0;
+    parameter real etac2_im = 0.0;
+    parameter real etas2_re = 1.0;
+    parameter real etas2_im = 0.0;
+    parameter real g_out2 = 0.0;
+    parameter real c_out2 = 0.0;
+    parameter real g_out_unit2 = 0.0;  // added by each switch unit that is on
+    parameter real c_out_unit2 = 0.0;
+    parameter real gload = 0.02;        // VGA2's output node: the buffer's input, to VSS
+    parameter real cload = 0.0;
+
+    // SUPPLY
+    // Each branch is a resistor from VDD and a capacitor to VSS; the damping leg is in series.
+    parameter real gbr_lna = 0.1;
+    parameter real cbr_lna = 20e-12;
+    parameter real gbr_v1 = 0.1;
+    parameter real cbr_v1 = 20e-12;
+    parameter real gbr_d1 = 0.1;
+    parameter real cbr_d1 = 10e-12;
+    parameter real gbr_v2 = 0.1;
+    parameter real cbr_v2 = 10e-12;
+    parameter real gbr_d2 = 0.1;
+    parameter real cbr_d2 = 30e-12;
+    parameter real gbr_buf = 0.1;
+    parameter real cbr_buf = 20e-12;
+    parameter real rdamp = 2.4;
+    parameter real cdamp = 39e-12;
+
+    // GAIN PINS
+    parameter real pin_slope = 0.02;    // volts; a pin reads high above half of VDD
+
+    real w0, half, b0, b1, b2, b3, b4;
+    real on1, on2, unit1, unit2, gc1, gd1, gon1, gc2, gd2, gon2;
+
+    analog begin
+        w0 = 2 * `M_PI * f0;
+
+        // CODE
+        half = V(vdd, vss) / 2;
+        b0 = 1 / (1 + limexp(-(V(g0, vss) - half) / pin_slope));
+        b1 = 1 / (1 + limexp(-(V(g1, vss) - half) / pin_slope));
+        b2 = 1 / (1 + limexp(-(V(g2, vss) - half) / pin_slope));
+        b3 = 1 / (1 + limexp(-(V(g3, vss) - half) / pin_slope));
+        b4 = 1 / (1 + limexp(-(V(g4, vss) - half) / pin_slope));
+
+        // UNITS
+        // The conducting units share the transconductor's current, so together they give
+        // gtop * (n / ntop) ** beta.
+        on1 = b0 + 2 * b1;
+        on2 = 4 * b2 + 8 * b3 + 16 * b4;
+        unit1 = gtop1 * pow((cascode1 + dump1 + on1) / ntop1, beta1) / (cascode1 + dump1 + on1);
+        unit2 = gtop2 * pow((cascode2 + dump2 + on2) / ntop2, beta2) / (cascode2 + dump2 + on2);
+        gc1 = cascode1 * unit1;
+        gd1 = dump1 * unit1;
+        gon1 = on1 * unit1;
+        gc2 = cascode2 * unit2;
+        gd2 = dump2 * unit2;
+        gon2 = on2 * unit2;
+
+        // INPUT AND LNA
+        I(rfin, vss) <+ yin_re * V(rfin, vss) + yin_im / w0 * ddt(V(rfin, vss));
+        I(t1, vss) <+ -(lna_re * V(rfin, vss) + lna_im / w0 * ddt(V(rfin, vss)));
+
+        // FIRST TANK
+        I(t1, lna) <+ gt1 * V(t1, lna);
+        I(t1, vss) <+ (ct1 + coil_end * tank_l) * ddt(V(t1, vss));
+        I(t1, lna) <+ V(i_tank1, vss);
+        I(i_tank1, vss) <+ -V(t1, lna) + w0 * tank_l / coil_q * V(i_tank1, vss) + tank_l * ddt(V(i_tank1, vss));
+        I(t1, gate1) <+ cc1 * ddt(V(t1, gate1));
+
+        // VGA1: transconductor with its Miller capacitance, node A, LM1 to node S
+        I(gate1, vss) <+ gg1 * V(gate1, vss) + cg1 * ddt(V(gate1, vss));
+        I(gate1, a1) <+ cgd1 * ddt(V(gate1, a1));
+        I(a1, vss) <+ gm1_re * V(gate1, vss) + gm1_im / w0 * ddt(V(gate1, vss)) + (gc1 + gd1) * V(a1, vss) + (ca1 + coil_end * lm1 + cw_a1) * ddt(V(a1, vss));
+        I(a1, s1) <+ V(i_lm1, vss);
+        I(i_lm1, vss) <+ -V(a1, s1) + w0 * lm1 / coil_q * V(i_lm1, vss) + lm1 * ddt(V(i_lm1, vss));
+        I(s1, vss) <+ gon1 * V(s1, vss) + (cs0_1 + on1 * csunit1 + coil_end * lm1 + cw_s1) * ddt(V(s1, vss));
+
+        // VGA1's output current into the second tank
+        I(t2, vss) <+ -etac1_re * gc1 * V(a1, vss) - etac1_im * gc1 / w0 * ddt(V(a1, vss));
+        I(d1, vss) <+ -gd1 * V(a1, vss);
+        I(t2, vss) <+ -etas1_re * gon1 * V(s1, vss) - etas1_im * gon1 / w0 * ddt(V(s1, vss));
+        I(t2, vss) <+ (g_out1 + on1 * g_out_unit1) * V(t2, vss) + (c_out1 + on1 * c_out_unit1) * ddt(V(t2, vss));
+
+        // SECOND TANK
+        I(t2, v1) <+ gt2 * V(t2, v1);
+        I(t2, vss) <+ (ct2 + coil_end * tank_l) * ddt(V(t2, vss));
+        I(t2, v1) <+ V(i_tank2, vss);
+        I(i_tank2, vss) <+ -V(t2, v1) + w0 * tank_l / coil_q * V(i_tank2, vss) + tank_l * ddt(V(i_tank2, vss));
+        I(t2, gate2) <+ cc2 * ddt(V(t2, gate2));
+
+        // VGA2
+        I(gate2, vss) <+ gg2 * V(gate2, vss) + cg2 * ddt(V(gate2, vss));
+        I(gate2, a2) <+ cgd2 * ddt(V(gate2, a2));
+        I(a2, vss) <+ gm2_re * V(gate2, vss) + gm2_im / w0 * ddt(V(gate2, vss)) + (gc2 + gd2) * V(a2, vss) + (ca2 + coil_end * lm2 + cw_a2) * ddt(V(a2, vss));
+        I(a2, s2) <+ V(i_lm2, vss);
+        I(i_lm2, vss) <+ -V(a2, s2) + w0 * lm2 / coil_q * V(i_lm2, vss) + lm2 * ddt(V(i_lm2, vss));
+        I(s2, vss) <+ gon2 * V(s2, vss) + (cs0_2 + on2 * csunit2 + coil_end * lm2 + cw_s2) * ddt(V(s2, vss));
+
+        I(t3, vss) <+ -etac2_re * gc2 * V(a2, vss) - etac2_im * gc2 / w0 * ddt(V(a2, vss));
+        I(d2, vss) <+ -gd2 * V(a2, vss);
+        I(t3, vss) <+ -etas2_re * gon2 * V(s2, vss) - etas2_im * gon2 / w0 * ddt(V(s2, vss));
+        I(t3, vss) <+ (g_out2 + on2 * g_out_unit2) * V(t3, vss) + (c_out2 + on2 * c_out_unit2) * ddt(V(t3, vss));
+
+        // VGA2'S OUTPUT NODE AND BUFFER
+        I(t3, vss) <+ gload * V(t3, vss) + (cload + coil_end * feed_l) * ddt(V(t3, vss));
+        I(t3, v2) <+ V(i_feed, vss);
+        I(i_feed, vss) <+ -V(t3, v2) + w0 * feed_l / coil_q * V(i_feed, vss) + feed_l * ddt(V(i_feed, vss));
+        I(rfout, vss) <+ yout_re * V(rfout, vss) + yout_im / w0 * ddt(V(rfout, vss));
+        I(rfout, vss) <+ buf_re * V(t3, vss) + buf_im / w0 * ddt(V(t3, vss));
+        I(rfout, vss) <+ bufsup_re * V(buf, vss) + bufsup_im / w0 * ddt(V(buf, vss));
+        I(buf, vss) <+ kbuf_re * V(t3, vss) + kbuf_im / w0 * ddt(V(t3, vss));
+
+        // SUPPLY BRANCHES
+        I(vdd, lna) <+ gbr_lna * V(vdd, lna);
+        I(lna, vss) <+ cbr_lna * ddt(V(lna, vss));
+        I(vdd, v1) <+ gbr_v1 * V(vdd, v1);
+        I(v1, vss) <+ cbr_v1 * ddt(V(v1, vss));
+        I(vdd, d1) <+ gbr_d1 * V(vdd, d1);
+        I(d1, vss) <+ cbr_d1 * ddt(V(d1, vss));
+        I(vdd, v2) <+ gbr_v2 * V(vdd, v2);
+        I(v2, vss) <+ cbr_v2 * ddt(V(v2, vss));
+        I(vdd, d2) <+ gbr_d2 * V(vdd, d2);
+        I(d2, vss) <+ cbr_d2 * ddt(V(d2, vss));
+        I(vdd, buf) <+ gbr_buf * V(vdd, buf);
+        I(buf, vss) <+ cbr_buf * ddt(V(buf, vss));
+        I(vdd, damp) <+ V(vdd, damp) / rdamp;
+        I(damp, vss) <+ cdamp * ddt(V(damp, vss));
+    end
+endmodule

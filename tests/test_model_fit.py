@@ -1,0 +1,242 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+from fit import (TANK_COIL_H, VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_stage, leg_fit,
+                 quadrature_fit, shunt_fit)  # noqa: E402
+from model_bench import agreement  # noqa: E402
+
+FREQUENCY = np.linspace(2.40e9, 2.48e9, 9)
+OMEGA = 2 * math.pi * FREQUENCY
+LM = 0.75e-9
+WIRE = 2.5e-15
+GATE_BIAS = 5e-5  # outside the core, so the fit returns it added to the core's own
+
+KNOWN = StageFit(gm=complex(0.025, 0.002), cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6,
+                 cs0=28e-15, cs_unit=0.25e-15, cc=1.25e-12, cg=180e-15, gg=1e-4,
+                 eta_cascode=complex(0.95, 0.02), eta_switch=complex(1.0, -0.03),
+                 g_out=1e-4, c_out=25e-15, g_out_unit=2e-6, c_out_unit=0.1e-15)
+
+
+def synthetic_stage(fit, units, code, drive_at):
+    """Node voltages and core currents of a stage between a tank and a load, by nodal analysis."""
+    names = ("t", "g", "a", "s", "o")
+    index = {name: n for n, name in enumerate(names)}
+    values = {key: np.empty(len(OMEGA), dtype=complex) for key in names + ("gate", "i")}
+    cascode, dump, switched = fit.conductances(units, code)
+    on = units.switched(code)
+    end = LM * 1e-5
+    for k, omega in enumerate(OMEGA):
+        y = np.zeros((5, 5), dtype=complex)
+
+        def shunt(node, value):
+            y[index[node], index[node]] += value
+
+        def series(one, two, value):
+            i, j = index[one], index[two]
+            y[i, i] += value
+            y[j, j] += value
+            y[i, j] -= value
+            y[j, i] -= value
+
+        shunt("t", 2e-3 + 1j * omega * 1.3e-12 + coil_admittance(omega, TANK_COIL_H))
+        series("t", "g", 1j * omega * fit.cc)
+        shunt("g", fit.gg + GATE_BIAS + 1j * omega * fit.cg)
+        series("g", "a", 1j * omega * fit.cgd)
+        y[index["a"], index["g"]] += at_centre(omega, fit.gm)
+        shunt("a", cascode + dump + 1j * omega * (fit.ca + end + WIRE))
+        series("a", "s", coil_admittance(omega, LM))
+        shunt("s", switched + 1j * omega * (fit.cs0 + on * fit.cs_unit + end + WIRE))
+        y[index["o"], index["a"]] -= at_centre(omega, fit.eta_cascode) * cascode
+        y[index["o"], index["s"]] -= at_centre(omega, fit.eta_switch) * switched
+        own = fit.g_out + on * fit.g_out_unit + 1j * omega * (fit.c_out + on * fit.c_out_unit)
+        shunt("o", own + 0.02 + 1j * omega * 0.7e-12)
+
+        drive = np.zeros(5, dtype=complex)
+        drive[index[drive_at]] = 1e-2
+        v = np.linalg.solve(y, drive)
+        for name in names:
+            values[name][k] = v[index[name]]
+        values["gate"][k] = (fit.gg + 1j * omega * fit.cg) * v[index["g"]] + 1j * omega * fit.cgd * (v[index["g"]] - v[index["a"]])
+        values["i"][k] = own * v[index["o"]] - (at_centre(omega, fit.eta_cascode) * cascode * v[index["a"]]
+                                                + at_centre(omega, fit.eta_switch) * switched * v[index["s"]])
+    return values
+
+
+def synthetic_nodes(fit=KNOWN, units=VGA2_UNITS, codes=(0, 7)):
+    nodes = {}
+    for code in codes:
+        nodes[code] = synthetic_stage(fit, units, code, "t")
+        output = synthetic_stage(fit, units, code, "o")
+        for key in ("a", "s", "o", "i"):
+            nodes[code][key + "_output"] = output[key]
+    return nodes
+
+
+def fitted(nodes, codes=(0, 7)):
+    return fit_stage(FREQUENCY, nodes, codes, VGA2_UNITS, LM, WIRE, WIRE)
+
+
+# STAGE FIT
+
+def test_synthetic_stage_is_recovered():
+    found = fitted(synthetic_nodes())
+    for name in ("cgd", "ca", "g_top", "beta", "cs0", "cs_unit", "cc", "cg", "c_out", "g_out_unit"):
+        assert getattr(found, name) == pytest.approx(getattr(KNOWN, name), rel=0.02), name
+    assert found.gg == pytest.approx(KNOWN.gg + GATE_BIAS, rel=0.02)
+    for name in ("gm", "eta_cascode", "eta_switch"):
+        assert abs(getattr(found, name) - getattr(KNOWN, name)) < 0.02 * abs(getattr(KNOWN, name)), name
+
+
+def test_a_factor_of_two_is_seen():
+    doubled = StageFit(**{**KNOWN.__dict__, "gm": 2 * KNOWN.gm, "cgd": 2 * KNOWN.cgd, "cs_unit": 2 * KNOWN.cs_unit})
+    found = fitted(synthetic_nodes(doubled))
+    assert abs(found.gm) == pytest.approx(2 * abs(KNOWN.gm), rel=0.02)
+    assert found.cgd == pytest.approx(2 * KNOWN.cgd, rel=0.02)
+    assert found.cs_unit == pytest.approx(2 * KNOWN.cs_unit, rel=0.02)
+
+
+def test_both_orders_of_the_codes_agree():
+    nodes = synthetic_nodes()
+    one, other = fitted(nodes, (0, 7)), fitted(nodes, (7, 0))
+    for name, value in one.__dict__.items():
+        assert getattr(other, name) == pytest.approx(value, rel=1e-9, abs=1e-18), name
+
+
+def test_two_middle_codes_fit_alike():
+    nodes = synthetic_nodes(codes=(2, 5))
+    found = fitted(nodes, (2, 5))
+    assert found.cgd == pytest.approx(KNOWN.cgd, rel=0.02)
+    assert found.beta == pytest.approx(KNOWN.beta, rel=0.02)
+
+
+def test_one_code_twice_fails():
+    with pytest.raises(ValueError, match="two different codes"):
+        fitted(synthetic_nodes(), (7, 7))
+
+
+def test_missing_value_fails():
+    nodes = synthetic_nodes()
+    del nodes[7]["gate"]
+    with pytest.raises(ValueError, match="no gate"):
+        fitted(nodes)
+
+
+def test_missing_code_fails():
+    nodes = synthetic_nodes()
+    del nodes[0]
+    with pytest.raises(ValueError, match="no values at code 0"):
+        fitted(nodes)
+
+
+def test_garbled_value_fails():
+    nodes = synthetic_nodes()
+    nodes[0]["a"] = nodes[0]["a"].copy()
+    nodes[0]["a"][3] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        fitted(nodes)
+
+
+def test_short_record_fails():
+    nodes = synthetic_nodes()
+    nodes[7]["o"] = nodes[7]["o"][:5]
+    with pytest.raises(ValueError, match="finite"):
+        fitted(nodes)
+
+
+# NODES AROUND THE STAGES
+
+def test_branch_is_recovered_from_its_current():
+    conductance, capacitance = 0.1, 20e-12
+    vdd = [0.05 * np.exp(1j * OMEGA * 1e-11), 0.02 + 0.01j + 0 * OMEGA]
+    voltages = [0.3 + 0.1j + 0 * OMEGA, 0.01 - 0.2j + 0 * OMEGA]
+    currents = [conductance * (v - d) + 1j * OMEGA * capacitance * v for v, d in zip(voltages, vdd)]
+    assert branch_fit(FREQUENCY, currents, voltages, vdd) == pytest.approx((conductance, capacitance), rel=1e-6)
+
+
+def test_unloaded_branch_alone_fails():
+    vdd = [0.05 + 0 * OMEGA]
+    voltages = [0.05 * 0.1 / (0.1 + 1j * OMEGA * 20e-12)]
+    with pytest.raises(ValueError, match="supply branch"):
+        branch_fit(FREQUENCY, [0 * OMEGA], voltages, vdd)
+
+
+def test_damping_leg_is_recovered():
+    admittance = 1 / (2.4 + 1 / (1j * OMEGA * 39e-12))
+    assert leg_fit(FREQUENCY, admittance) == pytest.approx((2.4, 39e-12), rel=1e-6)
+
+
+def test_tank_is_recovered_with_its_return():
+    voltage = [3 + 1j + 0 * OMEGA, 2.5 + 1.2j + 0 * OMEGA]
+    supply = [0.3 - 0.1j + 0 * OMEGA, 0.2j + 0 * OMEGA]
+    currents = [(2e-3 + coil_admittance(OMEGA, TANK_COIL_H)) * (v - s) + 1j * OMEGA * (1.3e-12 + 30e-15) * v
+                for v, s in zip(voltage, supply)]
+    found = shunt_fit(FREQUENCY, currents, voltage, supply, TANK_COIL_H)
+    assert found == pytest.approx((2e-3, 1.3e-12), rel=1e-6)
+
+
+def test_quadrature_fit_is_exact_for_its_own_form():
+    value = complex(0.9, -0.05)
+    assert quadrature_fit(FREQUENCY, at_centre(OMEGA, value)) == pytest.approx(value)
+
+
+# AGREEMENT
+
+def networks(phases_deg, gains_db=None):
+    gains_db = np.zeros(len(phases_deg)) if gains_db is None else gains_db
+    result = []
+    for phase, gain in zip(phases_deg, gains_db):
+        s = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+        s[:, 1, 0] = 10 ** (gain / 20) * np.exp(1j * np.radians(phase + 0 * FREQUENCY))
+        s[:, 0, 0] = s[:, 1, 1] = 0.05
+        result.append(skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), s=s, z0=50))
+    return result
+
+
+def test_agreement_figures():
+    transistors = np.linspace(-1.0, 0.0, 32)
+    model = transistors.copy()
+    model[5] += 1.2
+    found = agreement(networks(model), networks(transistors))
+    assert found["phase_error_deg"] == pytest.approx(1.2)
+    assert found["transistor_spread_deg"] == pytest.approx(1.0)
+    assert found["phase_spread_deg"] == pytest.approx(model.max() - model.min())
+    assert found["spread_error_deg"] == pytest.approx(model.max() - model.min() - 1.0)
+
+
+def test_agreement_is_a_magnitude_in_both_orders():
+    low, high = np.linspace(-1.0, 0.0, 32), np.linspace(-3.0, 0.0, 32)
+    one = agreement(networks(low), networks(high))
+    other = agreement(networks(high), networks(low))
+    assert one["spread_error_deg"] == pytest.approx(2.0)
+    assert other["spread_error_deg"] == pytest.approx(2.0)
+    assert one["phase_error_deg"] == pytest.approx(other["phase_error_deg"])
+
+
+def test_model_that_ignores_the_code_is_caught():
+    transistors = np.linspace(-1.4, 0.0, 32)
+    found = agreement(networks(np.zeros(32)), networks(transistors))
+    assert found["phase_spread_deg"] == pytest.approx(0.0)
+    assert found["phase_error_deg"] == pytest.approx(1.4)
+
+
+def test_agreement_wraps_at_180():
+    transistors = np.full(32, 179.5)
+    transistors[31] = -179.5
+    model = np.full(32, -179.5)
+    found = agreement(networks(model), networks(transistors))
+    assert found["transistor_spread_deg"] == pytest.approx(1.0)
+    assert found["phase_spread_deg"] == pytest.approx(0.0)
+    assert found["phase_error_deg"] == pytest.approx(1.0)
+
+
+def test_agreement_needs_every_code():
+    with pytest.raises(ValueError, match="two-ports"):
+        agreement(networks(np.zeros(31)), networks(np.zeros(32)))
