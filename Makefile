@@ -43,7 +43,7 @@ tt: setup netlist layout model
 # WHAT CI RUNS
 test: setup netlist layout model
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config --release"; $(SIGNOFF) run $$config --release || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 # DESIGN RUNS
@@ -75,15 +75,19 @@ pin-level: setup netlist layout
 design-run: setup netlist
 	$(SIGNOFF) sim $(CONFIG) design --corner tt --schematic
 
-# Datasheet plots from the last whole signoff run of the IP, and the core pictures
-RUN = signoff run of $(shell date +%F)
+# Datasheet plots from the last whole signoff run of the IP, and the core pictures. Every plot and
+# table names its run, so RUN must give that run's date and commit, and CROSSED_RUN the date of the
+# crossed-corner run: make plots tables RUN="signoff run of ..." CROSSED_RUN="make cross-corners of ..."
+need_run = $(if $(RUN),,$(error give RUN, the name of the signoff run in build/signoff))
 plots: layout-png
+	$(need_run)
 	$(PYTHON) tools/plots.py build/signoff/aquastep/spec doc/img "$(RUN)"
 
 # Datasheet tables from the same runs and the crossed-corner run, written between their markers
 .PHONY: tables
-CROSSED_RUN = crossed-corner run (make cross-corners)
 tables:
+	$(need_run)
+	$(if $(CROSSED_RUN),,$(error give CROSSED_RUN, the name of the crossed-corner run))
 	$(PYTHON) tools/datasheet_tables.py build/signoff/aquastep build/signoff/vga1 build/signoff/vga2 --crossed build/signoff/cross_corners.sim.sp --run "$(RUN)" --crossed-run "$(CROSSED_RUN)" --datasheet doc/datasheet.md
 
 # STAGE BENCHES

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from batch import simulate
+from batch import IP_AT_CODE31, OPERATING_POINT, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 BREAK_DEVICE = "XM4"  # PMOS mirror into the core diode; its gate is the PMOS gate line x
@@ -40,21 +40,12 @@ def broken_reference(netlist):
 DECK = """* Aquastep reference loop gain, loop broken at {device}
 .include {header}
 .include cells_broken.spice
-.include {root}/spice/aquastep.spice
-xdut rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 aquastep
-Vsup vsup 0 {{vdd}}
-.include {root}/benches/package.inc
-.include {root}/benches/pins.inc
-.include {root}/benches/code31.inc
+{ip}
 Rsrc rfin 0 50
 Rload rfout 0 50
 
 .control
-set wr_singlescale
-set wr_vecnames
-op
-let idd = -i(vsup)
-wrdata supply.dat idd
+{operating_point}
 ac dec 20 1e3 1e10
 wrdata loop.dat v(xdut.xiref.{net}) v(xdut.xiref.{net}b)
 .endc
@@ -67,7 +58,8 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "cells_broken.spice").write_text(broken_reference(netlist))
     deck = folder / "loop.sp"
-    deck.write_text(DECK.format(device=BREAK_DEVICE, net=BREAK_NET, header=os.environ["SIGNOFF_HEADER"], root=ROOT))
+    deck.write_text(DECK.format(device=BREAK_DEVICE, net=BREAK_NET, header=os.environ["SIGNOFF_HEADER"],
+                                ip=IP_AT_CODE31.format(root=ROOT), operating_point=OPERATING_POINT))
 
     simulate(folder, deck.name, ["supply.dat", "loop.dat"])
     return subprocess.run([sys.executable, str(ROOT / "meas" / "loop.py"), str(folder)]).returncode

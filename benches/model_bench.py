@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "meas"), str(ROOT / "model")]
 
-from batch import simulate  # noqa: E402
+from batch import IP_AT_CODE31, OPERATING_POINT, simulate  # noqa: E402
 from common import Table, print_figures, read_supply, read_two_ports, spice_number, supply_problem  # noqa: E402
 from fit import (BRANCHES, COIL_END_F_PER_H, F0_HZ, FEED_COIL_H, TANK_COIL_H, VGA1_UNITS, VGA2_UNITS,  # noqa: E402
                  branch_fit, coil_admittance, fit_stage, input_admittance, leg_fit, quadrature_fit, shunt_fit)
@@ -98,11 +98,7 @@ STAGE_DECK = """* {name} fit: its stage deck with ammeters, at codes {codes}
 {circuit}
 {ports}
 .control
-set wr_singlescale
-set wr_vecnames
-op
-let idd = -i(vsup)
-wrdata supply.dat idd
+{operating_point}
 {runs}
 .endc
 .param vdd={vdd}
@@ -125,19 +121,10 @@ wrdata {name}_{code}_output.dat {vectors}
 ENDS_DECK = """* Whole IP at code 31, probed at the first tank and at VGA2's output, then driven from RFOUT
 .include {header}
 .include {netlist}
-.include {root}/spice/aquastep.spice
-xdut rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 aquastep
-Vsup vsup 0 {{vdd}}
-.include {root}/benches/package.inc
-.include {root}/benches/pins.inc
-.include {root}/benches/code31.inc
+{ip}
 {ports}
 .control
-set wr_singlescale
-set wr_vecnames
-op
-let idd = -i(vsup)
-wrdata supply.dat idd
+{operating_point}
 ac {band}
 wrdata ends_forward.dat {vectors}
 alter @vsrc1[acmag] = 0
@@ -186,7 +173,7 @@ def stage_deck(name, stage, header, netlist, vdd):
     runs = "".join(CODE_RUN.format(alters=bit_alters(bits, code), band=BAND, name=name, code=code, vectors=vectors)
                    for code in stage["codes"])
     return STAGE_DECK.format(name=name.upper(), codes=" and ".join(map(str, stage["codes"])), header=header,
-                             netlist=netlist, circuit=circuit, runs=runs,
+                             netlist=netlist, circuit=circuit, runs=runs, operating_point=OPERATING_POINT,
                              ports=PORTS.format(one="p1", two="p2") + f"Iout 0 {stage['nodes']['o']} dc 0 ac 0\n",
                              vdd=vdd)
 
@@ -359,7 +346,8 @@ def main():
     ends = folder / "ends"
     ends.mkdir(exist_ok=True)
     vectors = " ".join(f"v({node})" for node in END_NODES.values())
-    (ends / "ends.sp").write_text(ENDS_DECK.format(header=header, netlist=netlist, root=ROOT, band=BAND, vectors=vectors,
+    (ends / "ends.sp").write_text(ENDS_DECK.format(header=header, netlist=netlist, band=BAND, vectors=vectors,
+                                                   ip=IP_AT_CODE31.format(root=ROOT), operating_point=OPERATING_POINT,
                                                    ports=PORTS.format(one="rfin", two="rfout"), vdd=vdd))
     simulate(ends, "ends.sp", ["supply.dat", "ends_forward.dat", "ends_reverse.dat"])
 

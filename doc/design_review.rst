@@ -10,8 +10,7 @@ recorded results are in ``doc/design_notes.md``.
 
 The plan's sections on the drawn cores and the model were reviewed in the same way before they were
 built (R10 to R14), and the first cut was reviewed by reading its files, running its CI script and
-checking figures with independent decks (F1 to F5). Those cases are in the second table. R11, F1
-and F5 come with the model and the datasheet, which are not built yet.
+checking figures with independent decks (F1 to F5). Those cases are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +79,9 @@ and F5 come with the model and the datasheet, which are not built yet.
      - margin
      - Each stage's phase share includes its input term. LM2 is chosen with VGA2 loading VGA1's
        tank, so one coil nulls both terms.
-     - ``make design-run`` prints each VGA's input capacitance at codes 0 and 31; row
-       phase_spread; row model_agreement once the model exists
+     - ``make design-run`` prints each VGA's input capacitance at codes 0 and 31, and so does the
+       model bench from its fit at every corner; rows phase_spread, model_agreement and
+       model_phase_error
    * - R7
      - A beta multiplier also rests at zero current, and a failed operating point falls back to a
        transient one. With the bias dead the stability, loop and start-up rows read as passes.
@@ -104,10 +104,12 @@ and F5 come with the model and the datasheet, which are not built yet.
      - A coil planted a decade low may pass every row, and a fault aimed at model agreement passes
        because the model is refitted from the faulted circuit.
      - fault not caught
-     - The coil fault plants LM at ten times its value and names spec:phase_spread, and the
-       model's printed spread must move with it. This comes with the model, which is not built
-       yet; the uncompensated spread is printed beside the compensated one as measured.
-     - not built yet (listed in ``signoff/pending``); row phase_spread_uncompensated
+     - The coil fault plants both coils at ten times their values in ``spice/lm.spice`` and is
+       named twice, on spec:phase_spread and on the model's own spread row, which the model bench
+       prints after refitting from the faulted stages. The uncompensated spread is printed beside
+       the compensated one as measured.
+     - faults coil_x10_ip and coil_x10_model in ``signoff/aquastep.toml``; row
+       phase_spread_uncompensated
    * - S1
      - With G3 to G0 20 mV high and G4 20 mV low, and 0.15 V of switch overdrive, the carry from
        code 15 to 16 can lose about 1.1 dB and fall, and no bench applied such a skew.
@@ -137,7 +139,9 @@ and F5 come with the model and the datasheet, which are not built yet.
      - ``meas/sp.py`` takes the number of codes, the reference code and the bench's own supply
        budget (``--codes``, ``--reference``, ``--idd-ma``), with the same 0.5 to 1.5 window. The
        stage benches use 4 codes against code 3 with 9.8 mA, and 8 codes against code 7 with
-       9.3 mA. The model's own run, with no supply file, comes with the model.
+       9.3 mA. The model bench reads its figures with the same ``figures()`` of ``meas/sp.py``.
+       Its model run draws no current and is guarded by the transistor runs that the same bench
+       makes: both stage decks with their own budgets, and the whole IP with the IP's.
      - tests at 4, 8 and 32 codes, a reference other than the highest, a stage read against the
        whole IP's budget, and arguments that do not fit, in ``tests/test_meas_sp.py``; row
        stage_phase_spread in both core configurations
@@ -145,18 +149,22 @@ and F5 come with the model and the datasheet, which are not built yet.
      - A model that ignores the code has no spread and passes a comparison of spreads, and a fault
        named on spec:phase_spread never runs the model.
      - hides a failure
-     - The model prints its own spread and its largest phase error against the transistors, held
-       by the project's rows, and the coil fault gets a second entry on the model's row.
-     - not built yet: comes with the model (listed in ``signoff/pending``)
+     - The model bench prints the model's own spread and its largest phase error against the
+       transistors, held by the project's rows model_phase_spread (6 degrees) and model_phase_error
+       (1.5 degrees), and the coil fault has a second entry on the model's spread row.
+       spread_error_deg is printed as a magnitude.
+     - rows model_agreement, model_phase_error and model_phase_spread; fault coil_x10_model; tests
+       of a model that ignores the code and of both orders in ``tests/test_model_fit.py``
    * - R12
      - With LM only as defaults of the level above, the stage decks and the model fit would keep
        copies, so a retune or the coil fault would change the product but not the stage rows.
      - hides a failure
      - lm1 and lm2 are set once, in ``spice/lm.spice``, which the level above and both stage benches
-       include. The uncompensated bench sets them again after it. The LM values chosen on the
-       extracted cores (LM1 1.0 nH, LM2 0.75 nH) reached every row through that one file.
-     - rows phase_spread and stage_phase_spread (both move with ``spice/lm.spice``); the coil
-       fault that patches it comes with the model
+       include, and the model bench reads them from the same file. The uncompensated bench sets
+       them again after it. The LM values chosen on the extracted cores (LM1 1.0 nH, LM2 0.75 nH)
+       reached every row through that one file.
+     - rows phase_spread and stage_phase_spread (both move with ``spice/lm.spice``); faults
+       coil_x10_ip and coil_x10_model, which patch that file
    * - R13
      - A 50 ohm port behind the copied tank leaves VGA2's input node near 41 ohm instead of about
        230 ohm, so the Miller term shrinks and the stage deck reads LM2 wrongly.
@@ -182,9 +190,9 @@ and F5 come with the model and the datasheet, which are not built yet.
        input P1dB near -34 dBm, and HD2 of -30 dBc at -50 dBm. The specification has no linearity
        row.
      - product gap
-     - The datasheet will report input P1dB, HD2 and HD3 at codes 0, 15 and 31 at tt from a
-       recorded make target.
-     - not built yet: comes with the datasheet
+     - The datasheet reports input P1dB, HD2 and HD3 at codes 0, 15 and 31 at tt on transistors,
+       from ``make linearity``. The gain plan is unchanged.
+     - ``make linearity``, recorded in ``doc/design_notes.md``
    * - F2
      - A deck run outside signoff without the kit's ngspice init gives another operating point on
        the same netlist.
@@ -215,5 +223,6 @@ and F5 come with the model and the datasheet, which are not built yet.
    * - F5
      - Rollet K is computed by hand and no Touchstone file is written.
      - ecosystem
-     - K from scikit-rf's own stability, and a make target that writes one Touchstone file per code.
-     - not built yet: comes with the datasheet
+     - ``meas/stab.py`` takes K from scikit-rf's own stability, and ``make touchstone`` writes one
+       Touchstone file per code at tt, 0.1 to 10 GHz, into ``build/touchstone``.
+     - row rollet_k; ``tests/test_meas_stab.py``; ``make touchstone``

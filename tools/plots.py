@@ -72,6 +72,19 @@ def stamp(figure, run, source, extra=None):
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=STAMP_POINTS, color="grey", verticalalignment="bottom")
 
 
+def save(figure, path, run, source, extra=None):
+    stamp(figure, run, source, extra)
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def band_axes(axes, ylabel):
+    axes.set_xlim(*BAND_GHZ)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+
+
 def code_colours(axes, figure):
     colours = plt.get_cmap("viridis", 32)
     bar = figure.colorbar(plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(-0.5, 31.5)), ax=axes,
@@ -116,9 +129,7 @@ def codes_figure(spec, run, out):
     phase.grid(True, alpha=0.3)
     phase.legend(fontsize=8)
 
-    stamp(figure, run, netlists(*folders))
-    figure.savefig(out / "codes.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out / "codes.png", run, netlists(*folders))
 
 
 def gain_band_figure(spec, run, out):
@@ -128,13 +139,8 @@ def gain_band_figure(spec, run, out):
     colours = code_colours(axes, figure)
     for code, network in enumerate(networks):
         axes.plot(network.f / 1e9, 20 * np.log10(np.abs(network.s[:, 1, 0])), color=colours(code), linewidth=1)
-    axes.set_xlim(*BAND_GHZ)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S21 (dB)")
-    axes.grid(True, alpha=0.3)
-    stamp(figure, run, netlists(folder))
-    figure.savefig(out / "gain_band.png", dpi=DPI)
-    plt.close(figure)
+    band_axes(axes, "S21 (dB)")
+    save(figure, out / "gain_band.png", run, netlists(folder))
 
 
 def match_band_figure(spec, run, out):
@@ -148,15 +154,10 @@ def match_band_figure(spec, run, out):
             match_db = 20 * np.log10(np.abs(network.s[:, port, port]))
             axes.plot(network.f / 1e9, match_db, ".-", color=colours(code), linewidth=1, markersize=3)
             lowest_db = min(lowest_db, match_db.min())
-        axes.set_xlim(*BAND_GHZ)
-        axes.set_xlabel("frequency (GHz)")
-        axes.set_ylabel(f"{name} (dB)")
-        axes.grid(True, alpha=0.3)
+        band_axes(axes, f"{name} (dB)")
     # One scale from 0 dB on both panels, so the margin of either port can be read off
     panels[0].set_ylim(5 * np.floor(lowest_db / 5) - 5, 0)
-    stamp(figure, run, netlists(folder))
-    figure.savefig(out / "match_band.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out / "match_band.png", run, netlists(folder))
 
 
 def wideband_figure(spec, run, out):
@@ -177,9 +178,7 @@ def wideband_figure(spec, run, out):
     axes.set_ylim(-40, 30)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    stamp(figure, run, netlists(folder))
-    figure.savefig(out / "sparameters.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out / "sparameters.png", run, netlists(folder))
 
 
 def noise_curve(folder):
@@ -195,13 +194,8 @@ def noise_figure(spec, run, out):
     frequency, nf_db, temp_words = noise_curve(folder)
     figure, axes = new_figure(1, 1, (6.4, 3.6), stamp_lines=2)
     axes.plot(frequency / 1e9, nf_db, "o-", markersize=3)
-    axes.set_xlim(*BAND_GHZ)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("noise figure at code 31 (dB)")
-    axes.grid(True, alpha=0.3)
-    stamp(figure, run, netlists(folder), f"noise figure referred to a 290 K source, bench at {temp_words}")
-    figure.savefig(out / "noise.png", dpi=DPI)
-    plt.close(figure)
+    band_axes(axes, "noise figure at code 31 (dB)")
+    save(figure, out / "noise.png", run, netlists(folder), f"noise figure referred to a 290 K source, bench at {temp_words}")
 
 
 def stability_figure(spec, run, out):
@@ -222,9 +216,7 @@ def stability_figure(spec, run, out):
     mu.set_xscale("log")
     mu.set_ylim(bottom=0)
     mu.set_xlabel("frequency (GHz)")
-    stamp(figure, run, netlists(folder))
-    figure.savefig(out / "stability.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out / "stability.png", run, netlists(folder))
 
 
 FIGURES = (codes_figure, gain_band_figure, match_band_figure, wideband_figure, noise_figure, stability_figure)

@@ -8,8 +8,9 @@ insertion phase within 6 degrees over all codes without trim.
 
 Every block is transistors on sky130A. The two VGA cores are drawn in Magic by `layout/vga.tcl`,
 and their extracted netlists (capacitance only) replace the schematics in every row; the reference,
-the LNA and the buffer are simulated from their xschem schematics. The Verilog-A model does not
-exist yet, and it stands in `signoff/pending`.
+the LNA and the buffer are simulated from their xschem schematics. A Verilog-A two-port
+(`model/aquastep.va`, compiled by OpenVAF) gives each code's gain and insertion phase; it is fitted
+from the stage benches at each corner and compared with the transistors code by code.
 
 ```
           VDD (1.7 to 1.9 V): a decoupled branch for every tank and dump drain, and a damping leg
@@ -30,12 +31,13 @@ RFIN ─┤├─ LNA ───┤├─ VGA1 ───┤├─ VGA2 ───�
 
 ## Results
 
-Every row of the specification's limits, and the project's own rows, from the CI job of 2026-12-19
-(`make test`, whose `signoff run` on each configuration ends the job). Every IP row was simulated
-with VGA1 and VGA2 extracted from their layouts and the reference, the LNA and the buffer as
-schematics; the stage rows judge each extracted core alone. The tt column is the typical corner
-(1.8 V, 27 C); for mismatch rows it is the worst of 30 samples at tt. The last column is the worst
-over the four corners (tt, ss_hot, ss_cold, ff_cold).
+Every row of the specification's limits, and the project's own rows, from `signoff run --release`
+of 2026-12-20 on commit 635836f, on every configuration. The CI job of the same commit (`make test`)
+gave the same figures. Every IP row was simulated with VGA1 and VGA2 extracted from their layouts
+and the reference, the LNA and the buffer as schematics; the stage rows judge each extracted core
+alone, and the model rows compare the fitted Verilog-A model with those transistors. The tt column
+is the typical corner (1.8 V, 27 C); for mismatch rows it is the worst of 30 samples at tt. The
+last column is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold).
 
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
@@ -57,32 +59,37 @@ over the four corners (tt, ss_hot, ss_cold, ff_cold).
 | power | at most 28 mW | 23.89 mW | tt only | aquastep |
 | function (transient gain, code 31) | at least 10 dB | 20.84 dB | 15.12 dB at ss_cold | aquastep |
 | function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.110 dB | tt only | aquastep |
-| model_agreement | at most 1.5 deg | not built | pending | aquastep |
+| model_agreement (model spread less transistor spread, magnitude) | at most 1.5 deg | 0.70 deg | 1.13 deg at ff_cold | aquastep |
+| model_phase_error (largest model-to-transistor phase difference, any code) | at most 1.5 deg | 0.59 deg | 0.94 deg at ff_cold | aquastep |
+| model_phase_spread (the model's own spread) | at most 6 deg | 2.23 deg | 2.41 deg at ff_cold | aquastep |
 | gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.119 dB | 0.109 dB at ss_cold | aquastep |
 | gain_step_pin_skew_mismatch | at least 0.01 dB | 0.115 dB | 0.115 dB, tt sample 13 | aquastep |
 | stage_phase_spread, VGA1 alone (4 codes) | at most 6 deg | 0.66 deg | 0.66 deg at tt | vga1 |
 | stage_phase_spread, VGA2 alone (8 codes) | at most 6 deg | 0.94 deg | 1.00 deg at ss_hot | vga2 |
 
 The Run column names the configuration in `signoff/`. Both drawn cores pass DRC in the kit's KLayout
-deck and in Magic's full rules, and match their schematics in LVS; `signoff run` ends in SIGNOFF PASS
-on `vga1.toml` and `vga2.toml`, and in SIGNOFF OPEN on `aquastep.toml`, where only the model's row
-is open.
+deck and in Magic's full rules, and match their schematics in LVS. The planted faults are all
+caught: both compensation coils at ten times their values fail phase_spread and model_phase_spread,
+and the two VGA2 slips (gain pins exchanged in the schematic, dump sources on S in the layout) fail
+LVS. `signoff run --release` ended in SIGNOFF PASS on `aquastep.toml`, `vga1.toml` and `vga2.toml`,
+and `signoff/pending` is empty.
 
 The datasheet is in `doc/datasheet.md`, the design review in `doc/design_review.rst` and the design
 notes in `doc/design_notes.md`.
 
 ## Running it
 
-The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and
-`signoff`, the project's sign-off command. Python 3 with numpy, scikit-rf, pytest and matplotlib is installed by
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF, the sky130A PDK under
+`$PDK_ROOT` and `signoff`, the project's sign-off command. Python 3 with numpy, scikit-rf, pytest and matplotlib is installed by
 both commands below.
 
-Run the main benches at the typical corner, with both cores drawn and extracted:
+Run the main benches at the typical corner, with both cores drawn and extracted and the model
+compiled:
 
     make tt
 
-Run what CI runs (netlists, script tests, `signoff run` on every configuration in `signoff/`, and
-the pending list):
+Run what CI runs (netlists, the layouts, the model, script tests, `signoff run --release` on every
+configuration in `signoff/`, and the pending list):
 
     make test
 
@@ -91,16 +98,18 @@ the pending list):
 ## Sign-off
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
-project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The IP's configuration
-ends in `SIGNOFF OPEN`, because the items in `signoff/pending` (the model, its rows and its coil
-fault) are not built yet.
+project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The release run,
+`signoff run --release` on every configuration, ended in `SIGNOFF PASS` on all three, with nothing
+in `signoff/pending`.
 
 Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils at every
 corner, crossed ones too), `make cross-corners` (sp at each FET corner crossed with the other R and C
 corners), `make tank-match` (stage benches against the chain), `make pins-ideal` (pin driver against
 ideal pins), `make pin-level` (every pin 20 mV above and below VDD), `make design-run` (interstage
-voltages and VGA input capacitance) and `make plots` (datasheet plots and core pictures). Their
-recorded results are in `doc/design_notes.md`.
+voltages and VGA input capacitance), `make linearity` (input P1dB, HD2 and HD3 at codes 0, 15 and
+31), `make touchstone` (one Touchstone file per code in `build/touchstone`), `make plots` (datasheet
+plots and core pictures) and `make tables` (the datasheet's generated tables). Their recorded
+results are in `doc/design_notes.md` and the datasheet.
 
 ## Layout of the project
 
@@ -108,10 +117,11 @@ recorded results are in `doc/design_notes.md`.
 |---|---|
 | `xschem/` | leaf cells: iref, lna, vga1, vga2, buf |
 | `layout/` | the Magic script that draws both VGA cores |
+| `model/` | the Verilog-A two-port and its fit |
 | `spice/` | the level above the leaves (`aquastep.spice`), its supply branches and tanks (`chain.spice`), the compensation coils (`lm.spice`), the core-to-coil wires (`wires.spice`) and the coil model (`coil.spice`) |
-| `benches/` | ngspice decks, the stage benches, the loop and design-run commands, and the crossed corners |
+| `benches/` | ngspice decks, the stage benches, the loop, model and design-run commands, and the crossed corners |
 | `meas/` | measurement scripts that the benches run as post scripts |
 | `tests/` | script tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the IP and of each drawn core, the locked limits and the pending list |
-| `tools/` | plots, core pictures, sweep tables and the pin comparison |
+| `tools/` | plots, datasheet tables, Touchstone files, core pictures, sweep tables and the pin comparison |
 | `doc/` | datasheet, design review and design notes |

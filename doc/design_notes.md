@@ -1,14 +1,15 @@
 # Design notes
 
-These notes keep each design failure met on the way to the first cut and to the drawn VGA cores,
-with its cause and fix, and the recorded results of the design runs that are make targets rather
-than CI rows.
+These notes keep each design failure met on the way to the first cut, to the drawn VGA cores and
+to the Verilog-A model, with its cause and fix, and the recorded results of the design runs that are
+make targets rather than CI rows.
 
 The figures in the failure notes come from prototype runs: plain ngspice at tt (and at the four
 corners where a note says so) on a hand-written netlist of the same cells before they were drawn in
 xschem, with the same kit models, coil model and bench network. The first cut's recorded design runs
-were made on the schematic netlists on 2026-12-19. The section on the drawn cores, at the end, was
-run on the extracted cores on the same day, with `signoff sim` and the make targets it names.
+were made on the schematic netlists on 2026-12-19. The section on the drawn cores was run on the
+extracted cores on the same day, with `signoff sim` and the make targets it names, and the sections
+on the model, linearity and Touchstone files, at the end, on 2026-12-20.
 
 ## Failures met and fixed
 
@@ -269,3 +270,96 @@ The start-up case test now writes the kit's ngspice init into its run folder. Wi
 reference ends at 100.97 uA (100.65 uA without) and settles at once in both, and the case without
 the start-up device ends at 0 uA with no figure printed, as before.
 
+
+## Verilog-A model
+
+The model (`model/aquastep.va`, compiled by `make model`) is a small-signal two-port with the
+stage equations as its elements. The five pins set the number of on switch units through a smooth
+threshold at half of VDD, and the units' conductance follows from the transconductor's current that
+they share. `benches/model_bench.py` is one command bench at each corner. It runs both stage decks on
+transistors at two codes each (0 and 3 for VGA1, 0 and 7 for VGA2) with 0 V ammeters at the core's
+input and output pins, at the LNA copy's drain and at every pin of the supply branches, and a second
+run of each code driven from a current into the core's output net. `model/fit.py` fits the stage
+parameters from those records, a run of the whole IP at code 31 gives the LNA's and the buffer's
+transfers and the two port admittances, and the model then runs the same 32-code deck as the
+transistors. The figures on this page were made with `signoff sim signoff/aquastep.toml model` at
+the four locked corners on 2026-12-20 while the model was built, unless a line names the CI run.
+
+### Failures met and fixed
+- **Tank read from the change of its voltage.** The first fit took each tank's admittance from the
+  change of the tank voltage between the two codes, with the drive assumed the same at both. The
+  supply ripple also moves the tank voltage with the code, so the first tank read 16.6 mS where its
+  460 ohm gives 2.2 mS, and the model's S21 came out 6.6 dB low. The phase error at tt (0.65 deg)
+  was right only because the same error sat on both sides of the tank. An ammeter at the LNA copy's
+  cascode drain now gives the first tank its drive, and the second tank comes from VGA1's output
+  current.
+- **Coupling capacitor from a small difference.** Fitted from the tank and gate voltages, which
+  differ by only a tenth, the 25 um x 25 um MIM read 4.2 pF instead of 1.26 pF. An ammeter at each
+  core's input pin now gives the gate current directly.
+- **Miller capacitance carried the transconductor's phase.** Fitted at node A, the gate-drain
+  capacitance read 94 fF, because the transconductor's own phase went into it. The Miller term was
+  then three times too large, and VGA1's code moved the model's phase 1.27 deg against 0.56 deg on
+  the transistors. The gate-drain capacitance now comes from the gate current at the two codes, and
+  the transconductance has a quadrature part of its own.
+- **Output share and output admittance from one drive.** With one drive, the current into the
+  core's output is the load's current, so the fit returned the load itself (-20.6 mS) as the core's
+  output conductance. A second run of each code, driven from a current into the output net alone,
+  separates the two.
+- **Supply coupling taken from the stage deck.** A coupling of VGA2's dump current into its output,
+  fitted in VGA2's stage deck, left 1.8 deg of error at ff_cold at VGA2's code 0. That deck has no
+  LNA, so its supply ripple is not the chain's: VGA2's code 0 sits 2.85 deg from its code 7 there,
+  but only 0.23 deg in the chain at ff_cold. The model now holds the supply branches and the damping
+  leg as elements, fitted from the ammeters at the branch pins, and every tank, the feed coil and
+  both dump drains return to their own branch as in the chain.
+- **The buffer's own branch.** Node by node against the transistors at codes 3 and 31, the model
+  then matched every supply branch except the buffer's, and its RFOUT phase moved 1.4 deg between
+  those codes against 0.5 deg. The buffer's load resistor passes its branch's ripple to RFOUT, and
+  the buffer's signal current loads that branch. Both are now in the model, taken from VGA2's stage
+  deck, where the two codes separate VGA2's output from the ripple. Every row then held at every
+  corner.
+
+### Agreement
+In `signoff run --release` of 2026-12-20 on commit 635836f, at the four locked corners:
+
+| Corner | Phase error (deg) | Model spread (deg) | Transistor spread (deg) | Spread error (deg) | Largest gain error (dB) |
+|---|---|---|---|---|---|
+| tt | 0.59 | 2.23 | 1.54 | 0.70 | 1.11 |
+| ss_hot | 0.47 | 2.10 | 1.68 | 0.42 | 0.81 |
+| ss_cold | 0.44 | 2.28 | 1.97 | 0.30 | 0.78 |
+| ff_cold | 0.94 | 2.41 | 1.28 | 1.13 | 1.27 |
+
+- At 2.44 GHz the error is nearly the same for the four VGA1 codes that share a VGA2 code, so VGA1
+  is followed closely. VGA2's middle codes read about 0.3 deg low at tt against its codes 0 and 7,
+  because the units' conductance follows a power law of their number between the two fitted codes.
+- The largest errors sit at the band edges. Each complex constant is a real part and a quadrature
+  part that scales with frequency, which keeps only part of its slope over the band; the gain error
+  is mostly that tilt.
+- The spread error at ff_cold (1.13 deg) is the closest figure to its limit. It was not pursued
+  further, because every row holds with 0.37 deg to spare there.
+- Under the coil fault (both coils at ten times their values) the faults check of the same run read
+  the IP's spread at 27.1 to 35.7 deg and the model's at 27.2 to 39.6 deg. Run by hand with the same
+  values, the model's phase error reached 8.5 deg at ff_cold, so the model follows a wrong coil only
+  roughly; it still fails its spread row, which is what the fault asks of it.
+
+## Linearity (`make linearity`, tt)
+
+Run on 2026-12-20 on the extracted cores, one transient a code. The input is a 2.44 GHz tone at
+-60 dBm for the small-signal gain, then -50 to -20 dBm in 1 dB steps of 44 periods each; the last
+16 periods of each step are read. Harmonics are read at -50 dBm of available power.
+
+| Code | Supply (mA) | Gain (dB) | Input P1dB (dBm) | Output P1dB (dBm) | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|---|---|---|---|
+| 0 | 13.11 | 2.720 | -33.00 | -31.28 | -30.51 | -59.64 |
+| 15 | 13.22 | 17.408 | -33.41 | -17.00 | -29.58 | -58.82 |
+| 31 | 13.27 | 21.194 | -33.98 | -13.79 | -29.25 | -59.27 |
+
+A separate hold of code 31 at -34 dBm for 300 periods settled 0.006 dB above the stepped reading,
+so the steps read P1dB about 0.03 dB low. The review's estimate (-34 dBm at code 31, -33 dBm at
+code 0, HD2 -30 dBc at -50 dBm) stands.
+
+## Touchstone files and K (`make touchstone`, tt)
+
+Run on 2026-12-20. It wrote `build/touchstone/aquastep_code00.s2p` to `aquastep_code31.s2p`, 0.1 to
+10 GHz. `meas/stab.py` now takes K from scikit-rf's own stability. On the same stab run the hand
+formula and scikit-rf gave the same figures to every printed digit: K at least 1271.490216 (code 31,
+2.29 GHz) and abs(delta) at most 0.808889.
