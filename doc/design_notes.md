@@ -341,6 +341,13 @@ In `signoff run --release` of 2026-12-20 on commit 635836f, at the four locked c
   values, the model's phase error reached 8.5 deg at ff_cold, so the model follows a wrong coil only
   roughly; it still fails its spread row, which is what the fault asks of it.
 
+## Uncompensated spread at every corner
+
+The uncompensated bench (both coils at 1 pH) is a row at tt alone. Run at the four locked corners
+with `signoff sim signoff/aquastep.toml uncomp` on 2026-12-20 (commit e22c370), it gave 4.15 deg at
+tt, 3.52 deg at ss_hot, 2.76 deg at ss_cold and 5.56 deg at ff_cold. The coils take these to 1.54,
+1.68, 1.97 and 1.28 deg, so they do least at ss_cold, where the spread is also the worst.
+
 ## Linearity (`make linearity`, tt)
 
 Run on 2026-12-20 on the extracted cores, one transient a code. The input is a 2.44 GHz tone at
