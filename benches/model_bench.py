@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT / "meas"), str(ROOT / "model")]
 
 from batch import IP_AT_CODE31, OPERATING_POINT, simulate  # noqa: E402
 from common import Table, print_figures, read_supply, read_two_ports, spice_number, supply_problem  # noqa: E402
-from fit import (BRANCHES, COIL_END_F_PER_H, F0_HZ, FEED_COIL_H, TANK_COIL_H, VGA1_UNITS, VGA2_UNITS,  # noqa: E402
+from fit import (BRANCHES, COIL_END_F_PER_H, COIL_Q, F0_HZ, VGA1_UNITS, VGA2_UNITS,  # noqa: E402
                  branch_fit, coil_admittance, fit_stage, input_admittance, leg_fit, quadrature_fit, shunt_fit)
 from sp import figures  # noqa: E402
 
@@ -49,6 +49,26 @@ def read_params(path, names):
             raise SystemExit(f"model: {path} sets {name} {len(found)} times, expected once")
         values[name] = spice_number(found[0])
     return values
+
+
+def instance_value(path, instance, key):
+    """KEY=value on the line of one instance in one of the project's SPICE files."""
+    found = [line for line in Path(path).read_text().splitlines() if line.split() and line.split()[0].lower() == instance]
+    values = [word.split("=", 1)[1] for line in found for word in line.split() if word.lower().startswith(key + "=")]
+    if len(found) != 1 or len(values) != 1:
+        raise SystemExit(f"model: {path} gives {instance} {len(values)} values of {key}, expected one")
+    return spice_number(values[0])
+
+
+def check_coil_model(path):
+    """The fit's coil is the project's: the same Q at the same frequency and the same end capacitance."""
+    text = Path(path).read_text()
+    loss = re.search(r"(?m)^R1 mid b \{2\*3\.141592653589793\*(\S+?)\*l/(\S+?)\}$", text)
+    end = re.search(r"(?m)^Ca a vss \{l\*(\S+?)\}$", text)
+    found = (spice_number(loss[1]), spice_number(loss[2]), spice_number(end[1])) if loss and end else None
+    if found != (F0_HZ, COIL_Q, COIL_END_F_PER_H):
+        raise SystemExit(f"model: {path} no longer matches the fit's coil (Q {COIL_Q:g} at {F0_HZ:g} Hz, "
+                         f"{COIL_END_F_PER_H:g} F/H at each end): read {found}")
 
 
 def inlined(path):
@@ -136,16 +156,19 @@ wrdata ends_reverse.dat v(rfout)
 .end
 """
 
-TRANSISTOR_DECK = """* Aquastep S-parameters over 2.40 to 2.48 GHz at all 32 codes, on transistors
-.csparam log_sweep=0 points=9 fstart=2.40e9 fstop=2.48e9
+TRANSISTOR_DECK = """* Aquastep S-parameters at all 32 codes on transistors, the sp bench's own deck written out
 .include {header}
 .include {netlist}
-.include {root}/spice/aquastep.spice
-xdut rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 aquastep
-.include {root}/benches/sp_codes.inc
+{deck}
 .param vdd={vdd}
 .end
 """
+
+
+def transistor_deck(header, netlist, vdd):
+    lines = [line for line in inlined(ROOT / "benches" / "sp.sp") if line.strip().lower() != ".end"]
+    return TRANSISTOR_DECK.format(header=header, netlist=netlist, deck="\n".join(lines), vdd=vdd)
+
 
 MODEL_DECK = """* Aquastep S-parameters over 2.40 to 2.48 GHz at all 32 codes, on the Verilog-A model
 .csparam log_sweep=0 points=9 fstart=2.40e9 fstop=2.48e9
@@ -206,8 +229,9 @@ def port_admittance(s):
     return (1 - s) / (1 + s) / 50.0
 
 
-def fit_model(folder, lm, wires):
+def fit_model(folder, lm, wires, coils):
     """The model card's values, and each stage's input capacitance at the IP's codes 0 and 31."""
+    tank_l, feed_l = coils["tank_l"], coils["feed_l"]
     data, fits = {}, {}
     for name, stage in STAGES.items():
         frequency, data[name] = stage_nodes(folder / name, name, stage)
@@ -215,21 +239,21 @@ def fit_model(folder, lm, wires):
                                wires["cw_a" + name[-1]], wires["cw_s" + name[-1]])
     omega = 2 * math.pi * frequency
     both = {name: [data[name][code] for code in STAGES[name]["codes"]] for name in STAGES}
-    values = {"lm1": lm["lm1"], "lm2": lm["lm2"], **wires}
+    values = {"lm1": lm["lm1"], "lm2": lm["lm2"], **wires, **coils}
 
     # First tank: the LNA copy's drive less the coupling capacitor's current
     currents = [-v["drive"] - 1j * omega * fits["vga1"].cc * (v["t"] - v["g"]) for v in both["vga1"]]
     values["gt1"], values["ct1"] = shunt_fit(frequency, currents, [v["t"] for v in both["vga1"]],
-                                             [v["lna"] for v in both["vga1"]], TANK_COIL_H)
+                                             [v["lna"] for v in both["vga1"]], tank_l)
 
     # Second tank: VGA1's output current less VGA2's coupling capacitor, whose far end is measured too
     currents = [-v["i"] - 1j * omega * fits["vga2"].cc * (v["o"] - v["next"]) for v in both["vga1"]]
     values["gt2"], values["ct2"] = shunt_fit(frequency, currents, [v["o"] for v in both["vga1"]],
-                                             [v["v1"] for v in both["vga1"]], TANK_COIL_H)
+                                             [v["v1"] for v in both["vga1"]], tank_l)
 
     # VGA2's output node: the feed coil to its branch, the buffer's input to VSS
     values["gload"], values["cload"] = shunt_fit(frequency, [-v["i"] for v in both["vga2"]], [v["o"] for v in both["vga2"]],
-                                                 [v["v2"] for v in both["vga2"]], FEED_COIL_H, conductance_returns=False)
+                                                 [v["v2"] for v in both["vga2"]], feed_l, conductance_returns=False)
 
     # The buffer draws its signal current from its own branch, which nothing else loads
     kbuf = quadrature_fit(frequency, np.mean([-v["branch_buf"] / v["o"] for v in both["vga2"]], axis=0))
@@ -252,8 +276,8 @@ def fit_model(folder, lm, wires):
     v = {key: forward.complex(f"v({node})") for key, node in END_NODES.items()}
     y_in = port_admittance(reflection(v["rfin"]))
     y_out = port_admittance(reflection(reverse.complex("v(rfout)")))
-    tank = (values["gt1"] + coil_admittance(omega, TANK_COIL_H)) * (v["t1"] - v["lna"])
-    tank += 1j * omega * (values["ct1"] + TANK_COIL_H * COIL_END_F_PER_H) * v["t1"]
+    tank = (values["gt1"] + coil_admittance(omega, tank_l)) * (v["t1"] - v["lna"])
+    tank += 1j * omega * (values["ct1"] + tank_l * COIL_END_F_PER_H) * v["t1"]
     lna = (tank + 1j * omega * fits["vga1"].cc * (v["t1"] - v["g1"])) / v["rfin"]
     # The buffer's output follows VGA2's output and its own supply branch, whose ripple its load
     # resistor passes on; the two codes of VGA2's deck separate the two.
@@ -330,6 +354,9 @@ def main():
         raise SystemExit(f"model: {OSDI} is missing (make model)")
     lm = read_params(ROOT / "spice" / "lm.spice", ("lm1", "lm2"))
     wires = read_params(ROOT / "spice" / "wires.spice", ("cw_a1", "cw_s1", "cw_a2", "cw_s2"))
+    check_coil_model(ROOT / "spice" / "coil.spice")
+    coils = {"tank_l": instance_value(ROOT / "spice" / "chain.spice", "xld", "l"),
+             "feed_l": instance_value(ROOT / "spice" / "aquastep.spice", "xld2", "l")}
 
     # Stages alone on transistors, each with its own supply window
     for name, stage in STAGES.items():
@@ -354,7 +381,7 @@ def main():
     # Transistors at all 32 codes
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
-    (transistors / "sp.sp").write_text(TRANSISTOR_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd))
+    (transistors / "sp.sp").write_text(transistor_deck(header, netlist, vdd))
     simulate(transistors, "sp.sp", ["supply.dat"] + [f"sp_{code}.dat" for code in CODES])
     for run in (ends, transistors):
         problem = supply_problem(read_supply(run))
@@ -363,7 +390,7 @@ def main():
             return 0
 
     # Fit, then the model at all 32 codes through the same deck
-    values, capacitance = fit_model(folder, lm, wires)
+    values, capacitance = fit_model(folder, lm, wires, coils)
     model = folder / "model"
     model.mkdir(exist_ok=True)
     (model / "sp.sp").write_text(MODEL_DECK.format(root=ROOT, card=model_card(values), osdi=OSDI, vdd=vdd))

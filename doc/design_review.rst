@@ -219,7 +219,9 @@ checking figures with independent decks (F1 to F5). Those cases are in the secon
      - margin
      - IREF is not drawn yet. When it is, the resistor becomes several squares of a standard width,
        checked at ss_cold.
-     - not built yet: comes with the drawn reference
+     - row startup at every corner, ss_cold included, which prints no figure when the reference
+       ends more than 30% from its design value; the resistor change itself is not built, and
+       comes with the drawn reference
    * - F5
      - Rollet K is computed by hand and no Touchstone file is written.
      - ecosystem

@@ -8,11 +8,9 @@ Z0_OHM = 50.0
 
 # COILS
 # The lumped coil of spice/coil.spice: series L with the loss of a Q of 10 at 2.44 GHz, and
-# 10 fF per nH from each end to VSS.
+# 10 fF per nH from each end to VSS. The model bench checks these against that file.
 COIL_Q = 10.0
 COIL_END_F_PER_H = 1e-5
-TANK_COIL_H = 3e-9  # interstage tanks
-FEED_COIL_H = 5e-9  # VGA2's output feed
 
 # Supply branches of the level above, each a resistor from VDD and a capacitor to VSS
 BRANCHES = ("lna", "v1", "d1", "v2", "d2", "buf")

@@ -9,7 +9,7 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
-from fit import (TANK_COIL_H, VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_stage, leg_fit,
+from fit import (VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_stage, leg_fit,
                  quadrature_fit, shunt_fit)  # noqa: E402
 from model_bench import agreement  # noqa: E402
 
@@ -17,6 +17,7 @@ FREQUENCY = np.linspace(2.40e9, 2.48e9, 9)
 OMEGA = 2 * math.pi * FREQUENCY
 LM = 0.75e-9
 WIRE = 2.5e-15
+TANK_COIL_H = 3e-9
 GATE_BIAS = 5e-5  # outside the core, so the fit returns it added to the core's own
 
 KNOWN = StageFit(gm=complex(0.025, 0.002), cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6,

@@ -157,7 +157,12 @@ class Value:
 
 def read_values(folder):
     """{row: [Value]} of a run folder's spec/values.csv, in the file's order."""
-    path = Path(folder) / "spec" / "values.csv"
+    return read_values_file(Path(folder) / "spec" / "values.csv")
+
+
+def read_values_file(path):
+    """{row: [Value]} of one signoff values.csv, in the file's order."""
+    path = Path(path)
     found = {}
     with path.open(newline="") as stream:
         reader = csv.DictReader(stream)

@@ -1,26 +1,21 @@
 #!/usr/bin/env python3
 
 import argparse
-import csv
-import math
 import sys
 from collections import defaultdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet_tables import read_values_file  # noqa: E402
 
 
 def read_values(path, rows):
     """{row: {where: value}} for the named rows of a signoff values.csv."""
-    found = defaultdict(dict)
-    with open(path, newline="") as stream:
-        for record in csv.DictReader(stream):
-            if record["row"] in rows:
-                value = float(record["value"])
-                if not math.isfinite(value):
-                    raise ValueError(f"{path}: {record['row']} at {record['where']} is {value}")
-                found[record["row"]][record["where"]] = value
+    found = read_values_file(path)
     missing = [row for row in rows if row not in found]
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
-    return found
+    return {row: {value.where: value.value for value in found[row]} for row in rows}
 
 
 def split_where(where):

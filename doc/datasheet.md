@@ -28,7 +28,8 @@ when their pin is high. At DC the fraction reaching the output is (Wc + Won) / (
 The coil sits between the switch sources (node S) and node A, off the drawn core. It delays the
 switch branch just enough that the S21 phases of a stage's lowest and highest states meet at
 2.44 GHz. The values were chosen on the extracted cores for the smallest worst-case spread over the
-four corners and twelve crossed R and C corners (`make lm-sweep`).
+four corners and twelve crossed R and C corners (`make lm-sweep` of 2026-12-19, recorded in the
+design notes).
 
 A beamformer's controller maps a wanted gain to a code with the table below. The steps are uneven
 because VGA2's three bits set coarse steps and VGA1's two bits fine ones, and every step is
@@ -268,7 +269,8 @@ core's left edge, and the coil between them sits off the core, 30 um away in the
 | VGA1 | 82.9 um x 51.2 um | 1.6 fF | 5.3 fF | 22.2 fF | 0.66 deg at tt |
 | VGA2 | 109.2 um x 47.3 um | 2.6 fF | 0.2 fF | 22.1 fF | 1.00 deg at ss_hot |
 
-The capacitances are from `signoff extract`; the stage spreads are the stage rows of
+The capacitances are from `signoff extract` of 2026-12-19, on the layout script that is unchanged
+since; the stage spreads are the stage rows of
 `signoff/vga1.toml` and `signoff/vga2.toml` in the run above, each core alone between kit-device
 copies of its neighbours. The pictures are drawn by `tools/layout_png.py` (`make layout-png`).
 

@@ -318,6 +318,20 @@ the four locked corners on 2026-12-20 while the model was built, unless a line n
   deck, where the two codes separate VGA2's output from the ripple. Every row then held at every
   corner.
 
+### Bench faults met and fixed
+- The first model bench named its probe of the LNA copy's drain "lna", the key that already held
+  the voltage of the LNA's supply branch. The branch fit then read 4 S and 260 pF. The bench now
+  refuses a deck whose voltage and current names collide, and the probe is named "drive".
+- An ammeter written straight after an instance line split that instance from its "+" continuation
+  line, and ngspice stopped. Ammeters now go after the last continuation line.
+- The stage decks and the 32-code deck set vdd to 1.8 V for themselves. Included by a command bench
+  after the corner's header, that value would have held at every corner, so each deck the model
+  bench writes sets the corner's supply again at its end. This was seen in the decks before any
+  corner was run.
+- A branch that no block of a deck loads carries no current there, so VGA2's deck alone could not
+  fit the LNA's branch (it read 0 S and 0 F). Both stage decks now carry ammeters at every branch
+  pin, and each branch is fitted from both.
+
 ### Agreement
 In `signoff run --release` of 2026-12-20 on commit 635836f, at the four locked corners:
 
