@@ -30,9 +30,24 @@ OSDI := build/model/aquastep.osdi
 
 model: $(OSDI)
 
+# openvaf exits with 0 after a warning, so its log is checked and the model is removed on a warning
 $(OSDI): model/aquastep.va
 	@mkdir -p build/model
-	openvaf $< -o $@
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
+	@if grep -qi 'warning' build/model/openvaf.log; then cat build/model/openvaf.log; rm -f $@; echo "$@: openvaf warned"; exit 1; fi
+
+# Parameter cards of the locked corners from the model bench's runs: by default those of
+# signoff sim signoff/aquastep.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot,
+# or MODEL_RUNS=build/signoff/aquastep/spec/model after a signoff run of the IP
+.PHONY: model-cards model-cards-check
+MODEL_RUNS := build/signoff/aquastep.sim.model/spec/model
+
+model-cards:
+	$(PYTHON) model/cards.py $(MODEL_RUNS)
+
+# Committed cards against the fresh ones of the last signoff run of the IP, which must exist
+model-cards-check:
+	$(PYTHON) -m pytest -q tests/release_model_cards.py
 
 # MAIN BENCHES AT THE TYPICAL CORNER
 tt: setup netlist layout model
@@ -44,22 +59,33 @@ tt: setup netlist layout model
 test: setup netlist layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config --release"; $(SIGNOFF) run $$config --release || exit 1; done
+	@echo "== committed model cards against the release run's fit"
+	$(MAKE) --no-print-directory model-cards-check
 	@echo "== signoff/pending"; cat signoff/pending
 
 # DESIGN RUNS
 CROSSED := benches/cross_corners.toml
-CORNERS_ALL := tt,ss_hot,ss_cold,ff_cold,tt_rclow_cold,tt_rclow_hot,tt_rchigh_cold,tt_rchigh_hot,ss_rctyp_cold,ss_rctyp_hot,ss_rclow_cold,ss_rclow_hot,ff_rctyp_cold,ff_rctyp_hot,ff_rchigh_cold,ff_rchigh_hot
+LOCKED_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot
+comma := ,
+CROSSED_CORNERS := $(subst $(eval) ,$(comma),$(strip $(shell sed -n 's/^ *{ name = "\([a-z0-9_]*\)".*/\1/p' $(CROSSED))))
+CORNERS_ALL := $(LOCKED_CORNERS),$(CROSSED_CORNERS)
 JOBS := 4
+LM_COARSE := build/signoff/lm_sweep.coarse
+LM_FINE := build/signoff/lm_sweep.fine
 
-# Compensation coils: the spread of each pair at every corner, crossed ones too, and its worst corner
+# Compensation coils: the worst spread of each pair over the locked corners and every crossed point.
+# A coarse grid first, then a fine grid about the coarse grid's best pair.
 lm-sweep: setup netlist layout
-	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --at lm1=0.6n,1n,1.4n --at lm2=0.5n,0.6n,0.7n,0.75n,0.8n,0.9n,1n
-	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.uncomp/spec/values.csv phase_spread_uncompensated --worst max
+	@test -n "$(CROSSED_CORNERS)" || { echo "no corners read from $(CROSSED)"; exit 1; }
+	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --out $(LM_COARSE) --at lm1=0.6n,1n,1.4n --at lm2=0.5n,0.7n,0.9n,1.1n
+	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --out $(LM_FINE) $$($(PYTHON) tools/sweep_table.py $(LM_COARSE)/spec/values.csv phase_spread_uncompensated --fine-grid)
+	$(PYTHON) tools/sweep_table.py $(LM_COARSE)/spec/values.csv $(LM_FINE)/spec/values.csv phase_spread_uncompensated --worst max
 
-# S-parameters at each FET corner crossed with the other R and C corners, at both ends of temperature
+# S-parameters at every FET, R and C corner, both ends of temperature and both ends of the supply
 cross-corners: setup netlist layout
+	@test -n "$(CROSSED_CORNERS)" || { echo "no corners read from $(CROSSED)"; exit 1; }
 	$(SIGNOFF) sim $(CROSSED) sp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS)
-	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.sp/spec/values.csv gain_max gain_step phase_spread s11 s22
+	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.sp/spec/values.csv gain_max gain_step phase_spread s11 s22 --corners $(CROSSED)
 
 # Pins through 1 kohm against ideal pins at tt
 pins-ideal: setup netlist layout
@@ -132,3 +158,43 @@ $(LAYOUTS) &: layout/vga.tcl
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS) --out doc/img
+
+# DC current density of every drawn conductor from the chain's operating point at the locked corners
+.PHONY: current-density
+
+current-density: setup netlist layout
+	$(SIGNOFF) sim $(CONFIG) currents --corner $(LOCKED_CORNERS) --schematic -j 2
+	$(PYTHON) tools/current_density.py
+
+# Stage bench on a copy of each extracted core with the units' drawn sa and sb, against the
+# signed-off core, at tt
+.PHONY: stress
+stress: setup netlist layout
+	@for core in vga1 vga2; do \
+	  $(SIGNOFF) extract signoff/$$core.toml $$core && \
+	  $(PYTHON) tools/stress_netlist.py $$core && \
+	  $(SIGNOFF) sim signoff/$$core.toml stage --corner tt --out build/signoff/stress_$${core}_signed && \
+	  $(SIGNOFF) sim benches/vga_stress.toml stage -D core=$$core --corner tt --out build/signoff/stress_$$core && \
+	  $(PYTHON) tools/compare_stage.py build/signoff/stress_$${core}_signed/spec/stage/tt build/signoff/stress_$$core/spec/stage/tt \
+	    --codes $$([ $$core = vga1 ] && echo 4 || echo 8) --names signed-off,stress || exit 1; \
+	done
+
+# Stage bench on each core extracted with wire resistance against the signed-off core at tt, then
+# with the wire resistance of one net at a time shorted
+.PHONY: rc
+
+rc: setup netlist layout
+	@for core in vga1 vga2; do \
+	  codes=$$([ $$core = vga1 ] && echo 4 || echo 8); \
+	  $(SIGNOFF) sim signoff/$$core.toml stage --corner tt --out build/signoff/rc_$${core}_c && \
+	  $(SIGNOFF) sim benches/vga_rc.toml stage -D core=$$core --corner tt --out build/signoff/rc_$$core && \
+	  rm -rf build/rc/$$core && \
+	  $(PYTHON) tools/rc_short.py build/signoff/rc_$$core/netlists/$$core.spice build/rc/$$core || exit 1; \
+	  more=""; \
+	  for net in $$($(PYTHON) tools/rc_short.py build/signoff/rc_$$core/netlists/$$core.spice build/rc/$$core --list) all; do \
+	    $(SIGNOFF) sim benches/vga_rc_short.toml stage -D core=$$core -D net=$$net --corner tt --out build/signoff/rc_$${core}_$$net >/dev/null || exit 1; \
+	    more="$$more --more short_$$net=build/signoff/rc_$${core}_$$net/spec/stage/tt"; \
+	  done; \
+	  $(PYTHON) tools/compare_stage.py build/signoff/rc_$${core}_c/spec/stage/tt build/signoff/rc_$$core/spec/stage/tt \
+	    --codes $$codes --names c-only,rc $$more || exit 1; \
+	done

@@ -54,6 +54,8 @@ class StageFit:
     g_top: float  # conductance of every conducting unit together at the highest code
     n_top: int  # units conducting at the highest code
     beta: float  # that conductance goes as (units conducting) ** beta
+    kappa: float  # conductance of an Mc or Md unit over that of a switch unit
+    rho: float  # a conducting unit's pull from the output voltage, as a share of its own conductance
     cs0: float  # node S with no switch on, without the coil's end and the wire
     cs_unit: float  # added at S by each switch unit that is on
     cc: float  # coupling capacitor from the tank ahead
@@ -70,22 +72,26 @@ class StageFit:
         """Mc, Md and the on switches, each group together."""
         conducting = units.conducting(code)
         unit = self.g_top * (conducting / self.n_top) ** self.beta / conducting
-        return units.cascode * unit, units.dump * unit, units.switched(code) * unit
+        return self.kappa * units.cascode * unit, self.kappa * units.dump * unit, units.switched(code) * unit
 
 
-def _solve(columns, target):
+def least_squares(columns, target):
     """Least squares over real and imaginary parts of complex equations columns @ x = target."""
     matrix = np.column_stack([np.concatenate([c.real, c.imag]) for c in columns])
     vector = np.concatenate([target.real, target.imag])
-    solution, *_ = np.linalg.lstsq(matrix, vector, rcond=None)
-    return solution
+    # Columns mix siemens and farads, so each is scaled to unit length before the solve.
+    scale = np.linalg.norm(matrix, axis=0)
+    if not np.all(scale > 0):
+        raise ValueError("a fitted value has no equation that depends on it")
+    solution, *_ = np.linalg.lstsq(matrix / scale, vector, rcond=None)
+    return solution / scale
 
 
-def _exact(rows, values, what):
-    matrix = np.array(rows, dtype=complex)
-    if abs(np.linalg.det(matrix)) < 1e-12 * np.abs(matrix).max() ** len(rows):
-        raise ValueError(f"the two codes do not separate the {what}")
-    return np.linalg.solve(matrix, np.array(values, dtype=complex))
+def _line(counts, values):
+    """Intercept and slope of complex values against counts, by least squares."""
+    matrix = np.column_stack([np.ones(len(counts)), np.asarray(counts, dtype=float)]).astype(complex)
+    (intercept, slope), *_ = np.linalg.lstsq(matrix, np.asarray(values, dtype=complex), rcond=None)
+    return intercept, slope
 
 
 def _finite(frequency, values, what):
@@ -95,21 +101,27 @@ def _finite(frequency, values, what):
     return values
 
 
-STAGE_KEYS = ("t", "g", "a", "s", "o", "i", "gate", "a_output", "s_output", "o_output", "i_output")
+def bounded_share(share):
+    """A share of current at 2.44 GHz scaled down to a magnitude of 1 where it is larger."""
+    return share / abs(share) if abs(share) > 1 else share
+
+
+STAGE_KEYS = ("t", "g", "a", "s", "o", "i", "gate", "g_output", "a_output", "s_output", "o_output", "i_output")
+MIN_CODES = 3
 
 
 def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
-    """Stage parameters from node voltages and core currents at two codes.
+    """Stage parameters from node voltages and core currents at three or more codes.
 
     nodes[code] holds complex values over frequency for one drive that does not depend on the
     stage's code: voltages at t (the tank ahead), g (the gate), a, s and o (the output), and the
-    currents into the core's input (gate) and output (i); and a, s, o and i again (KEY_output)
+    currents into the core's input (gate) and output (i); and g, a, s, o and i again (KEY_output)
     for a current driven into the output net alone.
     """
     frequency = np.asarray(frequency, dtype=float)
     codes = list(codes)
-    if len(codes) != 2 or codes[0] == codes[1]:
-        raise ValueError(f"the fit needs two different codes, got {codes}")
+    if len(codes) < MIN_CODES or len(set(codes)) != len(codes):
+        raise ValueError(f"the fit needs {MIN_CODES} or more different codes, got {codes}")
     for code in codes:
         if code not in nodes:
             raise ValueError(f"no values at code {code}")
@@ -120,105 +132,218 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
         for key in ("t", "g", "a", "s", "o"):
             if np.any(np.asarray(nodes[code][key]) == 0):
                 raise ValueError(f"code {code}: {key} is zero")
+    codes = sorted(codes, key=units.switched)
+    switched = {code: units.switched(code) for code in codes}
+    if len(set(switched.values())) != len(codes):
+        raise ValueError("two codes turn on the same switch units")
+    if sum(count > 0 for count in switched.values()) < 2:
+        raise ValueError("the fit needs two or more codes with switch units on")
     omega = 2 * math.pi * frequency
-    low, high = sorted(codes, key=units.switched)
-    if units.switched(low) == units.switched(high):
-        raise ValueError("both codes turn on the same switch units")
     end = lm * COIL_END_F_PER_H
     lm_y = coil_admittance(omega, lm)
 
-    # Node S: the on units' conductance and every unit's capacitance
-    switch = {}
-    for code in (low, high):
+    # Node S: the on units' conductance and every unit's capacitance, and their pull from the
+    # output voltage, which the run from the output net separates
+    admittance, reverse = {}, {}
+    for code in codes:
         v = nodes[code]
-        branch = (v["a"] - v["s"]) * lm_y
-        switch[code] = (branch - 1j * omega * (end + cw_s) * v["s"]) / v["s"]
-    cs = {code: np.mean(switch[code].imag / omega) for code in switch}
-    cs_unit = (cs[high] - cs[low]) / (units.switched(high) - units.switched(low))
-    cs0 = cs[low] - units.switched(low) * cs_unit
+        into = [(v["a" + run] - v["s" + run]) * lm_y - 1j * omega * (end + cw_s) * v["s" + run] for run in ("", "_output")]
+        determinant = -v["s"] * v["o_output"] + v["o"] * v["s_output"]
+        admittance[code] = (-into[0] * v["o_output"] + v["o"] * into[1]) / determinant
+        reverse[code] = (v["s"] * into[1] - into[0] * v["s_output"]) / determinant
+    cs0, cs_unit = _line([switched[code] for code in codes], [np.mean(admittance[code].imag / omega) for code in codes])
+    unit = {code: np.mean(admittance[code].real) / switched[code] for code in codes if switched[code]}
+    on = sorted(unit)
+    rho = sum(np.mean(reverse[code].real) for code in on) / sum(np.mean(admittance[code].real) for code in on)
 
-    # Gate node: the core's input current at the two codes gives the gate-drain capacitance through
+    # Gate node: the core's input current at every code gives the gate-drain capacitance through
     # the change of node A's voltage, and the gate's own load
     columns = ([], [], [])
     target = []
-    for code in (low, high):
+    for code in codes:
         v = nodes[code]
         columns[0].append(v["g"])
         columns[1].append(1j * omega * v["g"])
         columns[2].append(1j * omega * (v["g"] - v["a"]))
         target.append(v["gate"])
-    gg, cg, cgd = _solve([np.concatenate(column) for column in columns], np.concatenate(target))
+    gg, cg, cgd = least_squares([np.concatenate(column) for column in columns], np.concatenate(target))
 
-    # Node A: the transconductor, with a phase of its own, and the units at the lower code. The
-    # transconductor's current and the units' conductance act alike at A, so the units at the higher
-    # code are taken from the on switches' conductance at S.
-    fixed = units.cascode + units.dump
-    unit_high = np.mean(switch[high].real) / units.switched(high)
-    g_high = fixed * unit_high
-    columns = {name: [] for name in ("gm_re", "gm_im", "ca", "g_low")}
+    # The units share the transconductor's current, so their total conductance grows slower than
+    # their count: a power law through every code with switch units on.
+    conducting = np.array([units.conducting(code) for code in on], dtype=float)
+    total = np.array([unit[code] for code in on]) * conducting
+    if not np.all(total > 0):
+        raise ValueError(f"unit conductance is not positive at every code: {total / conducting}")
+    n_top = int(conducting.max())
+    log_top, beta = _line(np.log(conducting / n_top), np.log(total))
+    g_top, beta = math.exp(log_top.real), float(beta.real)
+
+    # Node A: the transconductor, with a phase of its own, beside the Mc and Md units, which follow
+    # the same law as the switch units. The transconductor's current and the units' conductance act
+    # alike at A, so the units are not fitted there.
+    names = ("gm_re", "gm_im", "ca")
+    columns = {name: [] for name in names}
     target = []
-    for code in (low, high):
-        v = nodes[code]
-        columns["gm_re"].append(v["g"])
-        columns["gm_im"].append(1j * omega / (2 * math.pi * F0_HZ) * v["g"])
-        columns["ca"].append(1j * omega * v["a"])
-        columns["g_low"].append(v["a"] if code == low else np.zeros_like(v["a"]))
-        branch = (v["a"] - v["s"]) * lm_y
-        known = g_high * v["a"] if code == high else 0
-        target.append(-branch - 1j * omega * (end + cw_a) * v["a"] - 1j * omega * cgd * (v["a"] - v["g"]) - known)
-    gm_re, gm_im, ca, g_low = _solve([np.concatenate(columns[name]) for name in columns], np.concatenate(target))
-
-    # The units share the transconductor's current, so their total conductance grows slower than their count.
-    n_low, n_high = units.conducting(low), units.conducting(high)
-    total_low, total_high = g_low / fixed * n_low, unit_high * n_high
-    if not (total_low > 0 and total_high > 0):
-        raise ValueError(f"unit conductance is not positive: {g_low / fixed:.4g} S and {unit_high:.4g} S")
-    beta = math.log(total_high / total_low) / math.log(n_high / n_low)
+    for code in codes:
+        conducting = units.conducting(code)
+        law = g_top * (conducting / n_top) ** beta / conducting
+        for run in ("", "_output"):
+            v = {key: nodes[code][key + run] for key in ("g", "a", "s", "o")}
+            columns["gm_re"].append(v["g"])
+            columns["gm_im"].append(1j * omega / (2 * math.pi * F0_HZ) * v["g"])
+            columns["ca"].append(1j * omega * v["a"])
+            units_at_a = law * ((units.cascode + units.dump) * v["a"] - rho * units.cascode * v["o"])
+            branch = (v["a"] - v["s"]) * lm_y
+            target.append(-branch - 1j * omega * (end + cw_a) * v["a"] - 1j * omega * cgd * (v["a"] - v["g"]) - units_at_a)
+    solution = dict(zip(names, least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target))))
 
     # Coupling capacitor and bias resistor outside the core, which carry the core's input current
     columns = ([], [])
-    for code in (low, high):
+    for code in codes:
         v = nodes[code]
         columns[0].append(1j * omega * (v["t"] - v["g"]))
         columns[1].append(-v["g"])
-    cc, gb = _solve([np.concatenate(column) for column in columns], np.concatenate([nodes[code]["gate"] for code in (low, high)]))
+    cc, gb = least_squares([np.concatenate(column) for column in columns], np.concatenate([nodes[code]["gate"] for code in codes]))
 
-    fit = StageFit(gm=complex(gm_re, gm_im), cgd=cgd, ca=ca, g_top=total_high, n_top=n_high, beta=beta,
-                   cs0=cs0, cs_unit=cs_unit, cc=cc, cg=cg, gg=gg + gb,
-                   eta_cascode=0j, eta_switch=0j, g_out=0.0, c_out=0.0, g_out_unit=0.0, c_out_unit=0.0)
+    fit = StageFit(gm=complex(solution["gm_re"], solution["gm_im"]), cgd=cgd, ca=solution["ca"], g_top=g_top,
+                   n_top=n_top, beta=beta, kappa=1.0, rho=float(rho), cs0=float(cs0.real), cs_unit=float(cs_unit.real),
+                   cc=cc, cg=cg, gg=gg + gb, eta_cascode=0j, eta_switch=0j, g_out=0.0, c_out=0.0, g_out_unit=0.0,
+                   c_out_unit=0.0)
+
+    # The Mc and Md units' conductance against the switch units' (kappa) sets how the stage's gain
+    # moves with its code, and node A cannot separate it from the transconductor. It is chosen by a
+    # golden-section search for the closest A, S and output current over every code, with the output
+    # shares, the output admittance and the transconductor fitted again at each step.
+    low, high = KAPPA_RANGE
+    ratio = (math.sqrt(5) - 1) / 2
+    inner = [high - ratio * (high - low), low + ratio * (high - low)]
+    error = [_close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, kappa) for kappa in inner]
+    while high - low > KAPPA_STEP:
+        if error[0] <= error[1]:
+            high, inner[1], error[1] = inner[1], inner[0], error[0]
+            inner[0] = high - ratio * (high - low)
+            error[0] = _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, inner[0])
+        else:
+            low, inner[0], error[0] = inner[0], inner[1], error[1]
+            inner[1] = low + ratio * (high - low)
+            error[1] = _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, inner[1])
+    _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, (low + high) / 2)
+    return fit
+
+
+KAPPA_RANGE = (0.5, 2.0)
+KAPPA_STEP = 1e-3
+GAUSS_NEWTON_STEPS = 3
+# 0.5 dB of gain against 1.5 degrees of phase, as relative errors
+PHASE_WEIGHT = (0.5 * math.log(10) / 20) / math.radians(1.5)
+
+
+def weighted(relative):
+    return relative.real + 1j * PHASE_WEIGHT * relative.imag
+
+
+def _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, kappa):
+    """Set kappa, then the output shares and admittance and the transconductor; return the
+    relative error of the stage's A, S and output current over every code."""
+    fit.kappa = kappa
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
 
     # Output: the share of each path's current that leaves the core, and the core's own output
-    # admittance at each code, from the run at port 1 and the run from the output net
-    eta = {"c": [], "s": []}
-    own = {low: [], high: []}
-    for k in range(len(omega)):
+    # admittance at each code, from the run at port 1 and the run from the output net. A share
+    # above 1 is held at 1 and the rest solved again with it.
+    fixed_shares = {}
+    while True:
+        shares, own = _output_shares(frequency, nodes, codes, units, fit, fixed_shares)
+        found = {name: quadrature_fit(frequency, values) for name, values in shares.items()}
+        over = {name: bounded_share(value) for name, value in found.items() if abs(value) > 1}
+        if not over:
+            break
+        fixed_shares.update(over)
+    found.update(fixed_shares)
+    fit.eta_cascode, fit.eta_switch = found["cascode"], found["switch"]
+    base, per_unit = _line([units.switched(code) for code in codes], own)
+    fit.g_out, fit.c_out = float(np.mean(base.real)), float(np.mean(base.imag / omega))
+    fit.g_out_unit, fit.c_out_unit = float(np.mean(per_unit.real)), float(np.mean(per_unit.imag / omega))
+
+    # Transconductor and node A's capacitance from the whole stage: node A alone leaves the
+    # transconductor a few dB low, because the units' conductance takes up part of its current
+    # there. The voltages at A and S and the output current at every code, from the measured gate
+    # and output voltages, are fitted in a few Gauss-Newton steps.
+    step = 1e-15
+    for _ in range(GAUSS_NEWTON_STEPS):
+        columns, target = [[], [], []], []
+        for code in codes:
+            v = nodes[code]
+            here = stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"])
+            moved = [stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"], gm=fit.gm + delta)
+                     for delta in (1e-3, 1e-3j)]
+            fit.ca += step
+            moved.append(stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"]))
+            fit.ca -= step
+            for index, key in enumerate(("a", "s", "i")):
+                for column, response in zip(columns, moved):
+                    column.append((response[index] - here[index]) / v[key])
+                target.append((v[key] - here[index]) / v[key])
+        # Relative to the measured values, the real part of an error is its gain and the imaginary
+        # part its phase, which is weighted up to the model rows' own balance.
+        columns = [weighted(np.concatenate(column)) for column in columns]
+        target = weighted(np.concatenate(target))
+        gm_re, gm_im, ca = least_squares(columns, target)
+        fit.gm += 1e-3 * complex(gm_re, gm_im)
+        fit.ca += step * ca
+    residual = target - sum(value * column for value, column in zip((gm_re, gm_im, ca), columns))
+    return float(np.sum(np.abs(residual) ** 2))
+
+
+def stage_response(fit, units, code, lm, cw_a, cw_s, omega, gate, output, gm=None):
+    """Voltages at A and S and the current into the core's output, for given gate and output voltages."""
+    gm = fit.gm if gm is None else gm
+    gc, gd, gon = fit.conductances(units, code)
+    on = units.switched(code)
+    end = lm * COIL_END_F_PER_H
+    lm_y = coil_admittance(omega, lm)
+    node_a = gc + gd + lm_y + 1j * omega * (fit.ca + fit.cgd + end + cw_a)
+    node_s = gon + lm_y + 1j * omega * (fit.cs0 + on * fit.cs_unit + end + cw_s)
+    drive_a = fit.rho * gc * output - at_centre(omega, gm) * gate + 1j * omega * fit.cgd * gate
+    drive_s = fit.rho * gon * output
+    determinant = node_a * node_s - lm_y * lm_y
+    a = (drive_a * node_s + lm_y * drive_s) / determinant
+    s = (node_a * drive_s + lm_y * drive_a) / determinant
+    own = fit.g_out + on * fit.g_out_unit + 1j * omega * (fit.c_out + on * fit.c_out_unit)
+    current = own * output - at_centre(omega, fit.eta_cascode) * gc * a - at_centre(omega, fit.eta_switch) * gon * s
+    return a, s, current
+
+
+def _output_shares(frequency, nodes, codes, units, fit, fixed):
+    """Per frequency: each path's share of its current at the output, and the core's own output
+    admittance at each code (rows: codes), with the shares in fixed held at their values."""
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    free = [name for name in ("cascode", "switch") if name not in fixed]
+    shares = {name: [] for name in free}
+    own = np.empty((len(codes), len(frequency)), dtype=complex)
+    for k in range(len(frequency)):
         rows, currents = [], []
-        for code in (low, high):
+        for index, code in enumerate(codes):
             v = nodes[code]
             cascode, _, switched = fit.conductances(units, code)
             for run in ("", "_output"):
-                rows.append([v["o" + run][k] if code == low else 0, v["o" + run][k] if code == high else 0,
-                             -cascode * v["a" + run][k], -switched * v["s" + run][k]])
-                currents.append(v["i" + run][k])
-        y_low, y_high, eta_c, eta_s = _exact(rows, currents, "output shares and admittance")
-        own[low].append(y_low)
-        own[high].append(y_high)
-        eta["c"].append(eta_c)
-        eta["s"].append(eta_s)
-    per_unit = (np.array(own[high]) - np.array(own[low])) / (units.switched(high) - units.switched(low))
-    base = np.array(own[low]) - units.switched(low) * per_unit
-
-    fit.eta_cascode = quadrature_fit(frequency, eta["c"])
-    fit.eta_switch = quadrature_fit(frequency, eta["s"])
-    fit.g_out, fit.c_out = float(np.mean(base.real)), float(np.mean(base.imag / omega))
-    fit.g_out_unit, fit.c_out_unit = float(np.mean(per_unit.real)), float(np.mean(per_unit.imag / omega))
-    return fit
+                drive = {"cascode": -cascode * v["a" + run][k], "switch": -switched * v["s" + run][k]}
+                row = [0j] * len(codes)
+                row[index] = v["o" + run][k]
+                rows.append(row + [drive[name] for name in free])
+                known = sum(at_centre(omega[k], fixed[name]) * drive[name] for name in fixed)
+                currents.append(v["i" + run][k] - known)
+        solution, *_ = np.linalg.lstsq(np.array(rows, dtype=complex), np.array(currents, dtype=complex), rcond=None)
+        own[:, k] = solution[:len(codes)]
+        for name, value in zip(free, solution[len(codes):]):
+            shares[name].append(value)
+    return shares, list(own)
 
 
 def quadrature_fit(frequency, values):
     """a + j b f/F0 closest to values over the band."""
     scale = np.asarray(frequency, dtype=float) / F0_HZ
-    a, b = _solve([np.ones_like(scale, dtype=complex), 1j * scale], np.asarray(values))
+    a, b = least_squares([np.ones_like(scale, dtype=complex), 1j * scale], np.asarray(values))
     return complex(a, b)
 
 
@@ -238,7 +363,7 @@ def shunt_fit(frequency, currents, voltages, returns, coil_l, conductance_return
         columns[1].append(1j * omega * voltage)
         target.append(current - coil_admittance(omega, coil_l) * (voltage - supply)
                       - 1j * omega * coil_l * COIL_END_F_PER_H * voltage)
-    conductance, capacitance = _solve([np.concatenate(column) for column in columns], np.concatenate(target))
+    conductance, capacitance = least_squares([np.concatenate(column) for column in columns], np.concatenate(target))
     return float(conductance), float(capacitance)
 
 
@@ -247,7 +372,7 @@ def branch_fit(frequency, currents, voltages, vdd):
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
     columns = ([np.concatenate([v - supply for v, supply in zip(voltages, vdd)]),
                 np.concatenate([1j * omega * v for v in voltages])])
-    conductance, capacitance = _solve(columns, np.concatenate(currents))
+    conductance, capacitance = least_squares(columns, np.concatenate(currents))
     if not (conductance > 0 and capacitance > 0):
         raise ValueError(f"supply branch fits {conductance:.4g} S and {capacitance:.4g} F")
     return float(conductance), float(capacitance)
@@ -262,6 +387,113 @@ def leg_fit(frequency, admittances):
     if not (resistance > 0 and capacitance > 0):
         raise ValueError(f"damping leg fits {resistance:.4g} ohm and {capacitance:.4g} F")
     return resistance, capacitance
+
+
+# LNA AND BUFFER
+
+@dataclass
+class InputFit:
+    c_rfin: float  # RFIN to VSS, without Lg's end
+    cin: float  # input MIM between Lg and the gate
+    gg: float  # gate node to VSS
+    cg: float
+    cgs: float  # gate to source: the input device and its MIM extension
+    gm: complex  # input device, at 2.44 GHz
+    cs: float  # source node to VSS, without Ls's end
+    trans: complex  # current into the first tank per volt of gate to source, at 2.44 GHz
+    g_out: float  # the cascode's own output admittance at the first tank
+    c_out: float
+
+
+def fit_input(frequency, v, lg, ls, drive):
+    """The LNA's elements from its node voltages with 1 V behind 50 ohm at RFIN.
+
+    v holds rfin, lna_in (after Lg), gate, source and t1 (the first tank); drive is the current
+    that the LNA puts into the first tank.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    for key in ("rfin", "lna_in", "gate", "source", "t1"):
+        _finite(frequency, v.get(key, np.array([])), key)
+    omega = 2 * math.pi * frequency
+    lg_y, ls_y = coil_admittance(omega, lg), coil_admittance(omega, ls)
+    coil = lg_y * (v["rfin"] - v["lna_in"])
+
+    port = (1 - v["rfin"]) / Z0_OHM
+    c_rfin, = least_squares([1j * omega * v["rfin"]], port - coil - 1j * omega * lg * COIL_END_F_PER_H * v["rfin"])
+    into_gate = coil - 1j * omega * lg * COIL_END_F_PER_H * v["lna_in"]
+    cin, = least_squares([1j * omega * (v["lna_in"] - v["gate"])], into_gate)
+
+    # Gate and source together: the gate current reaches the source through Cgs, and the device's
+    # own current joins it there
+    vgs = v["gate"] - v["source"]
+    zero = np.zeros_like(vgs)
+    columns = [np.concatenate(pair) for pair in (
+        (v["gate"], zero),
+        (1j * omega * v["gate"], zero),
+        (1j * omega * vgs, 1j * omega * vgs),
+        (zero, vgs),
+        (zero, 1j * omega / (2 * math.pi * F0_HZ) * vgs),
+        (zero, -1j * omega * v["source"]),
+    )]
+    target = np.concatenate([into_gate, (ls_y + 1j * omega * ls * COIL_END_F_PER_H) * v["source"]])
+    gg, cg, cgs, gm_re, gm_im, cs = least_squares(columns, target)
+
+    columns = [vgs, 1j * omega / (2 * math.pi * F0_HZ) * vgs, -v["t1"], -1j * omega * v["t1"]]
+    trans_re, trans_im, g_out, c_out = least_squares(columns, np.asarray(drive))
+    return InputFit(c_rfin=c_rfin, cin=cin, gg=gg, cg=cg, cgs=cgs, gm=complex(gm_re, gm_im), cs=cs,
+                    trans=complex(trans_re, trans_im), g_out=g_out, c_out=c_out)
+
+
+@dataclass
+class BufferFit:
+    cin: float  # input MIM from VGA2's output node to the source
+    gs: float  # source node to VSS: the tail
+    cs: float
+    gm: complex  # common-gate device with its output conductance, at 2.44 GHz
+    gl: float  # load resistor to its supply branch
+    cd: float  # drain node to VSS
+    cout: float  # output MIM from the drain to RFOUT
+    c_rfout: float  # RFOUT to VSS
+
+
+def fit_buffer(frequency, runs, cin):
+    """The buffer's elements from node voltages in runs driven from either port, with its input MIM
+    known. From the node voltages alone the source node gives only ratios of its elements.
+
+    Each run holds t3 (VGA2's output node), source, drain, load (the buffer's supply branch) and
+    rfout, and port, the voltage behind 50 ohm at RFOUT (0 or 1).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * math.pi * frequency
+    scale = frequency / F0_HZ
+    names = ("gs", "cs", "gm_re", "gm_im", "gl", "cd", "cout", "c_rfout")
+    columns = {name: [] for name in names}
+    target = []
+    for run in runs:
+        for key in ("t3", "source", "drain", "load", "rfout"):
+            _finite(frequency, run.get(key, np.array([])), key)
+        vt, vs, vd, vb, vo = (run[key] for key in ("t3", "source", "drain", "load", "rfout"))
+        zero = np.zeros_like(vo)
+        # One row each for the source, the drain and RFOUT, all as currents leaving the node. The
+        # device's output conductance is not fitted apart: the drain follows the source with a
+        # nearly constant ratio, so it would trade against gm, gs and gl.
+        rows = {
+            "gs": (vs, zero, zero),
+            "cs": (1j * omega * vs, zero, zero),
+            "gm_re": (vs, -vs, zero),
+            "gm_im": (1j * scale * vs, -1j * scale * vs, zero),
+            "gl": (zero, vd - vb, zero),
+            "cd": (zero, 1j * omega * vd, zero),
+            "cout": (zero, 1j * omega * (vd - vo), 1j * omega * (vo - vd)),
+            "c_rfout": (zero, zero, 1j * omega * vo),
+        }
+        for name in names:
+            columns[name].append(np.concatenate(rows[name]))
+        target.append(np.concatenate([1j * omega * cin * (vt - vs), zero, (run["port"] - vo) / Z0_OHM]))
+    solution = least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target))
+    values = dict(zip(names, solution))
+    gm = complex(values.pop("gm_re"), values.pop("gm_im"))
+    return BufferFit(cin=cin, gm=gm, **values)
 
 
 def input_admittance(fit, units, code, lm, cw_a, cw_s, omega):

@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +10,9 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
-from fit import (VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_stage, leg_fit,
-                 quadrature_fit, shunt_fit)  # noqa: E402
-from model_bench import agreement  # noqa: E402
+from fit import (VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_buffer, fit_input, fit_stage,
+                 leg_fit, quadrature_fit, shunt_fit)  # noqa: E402
+from model_bench import agreement, wide_agreement  # noqa: E402
 
 FREQUENCY = np.linspace(2.40e9, 2.48e9, 9)
 OMEGA = 2 * math.pi * FREQUENCY
@@ -20,9 +21,10 @@ WIRE = 2.5e-15
 TANK_COIL_H = 3e-9
 GATE_BIAS = 5e-5  # outside the core, so the fit returns it added to the core's own
 
-KNOWN = StageFit(gm=complex(0.025, 0.002), cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6,
-                 cs0=28e-15, cs_unit=0.25e-15, cc=1.25e-12, cg=180e-15, gg=1e-4,
-                 eta_cascode=complex(0.95, 0.02), eta_switch=complex(1.0, -0.03),
+CODES = (0, 1, 3, 7)
+KNOWN = StageFit(gm=complex(0.025, 0.002), cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6, kappa=1.1,
+                 rho=0.07, cs0=28e-15, cs_unit=0.25e-15, cc=1.25e-12, cg=180e-15, gg=1e-4,
+                 eta_cascode=complex(0.95, 0.02), eta_switch=complex(0.98, -0.03),
                  g_out=1e-4, c_out=25e-15, g_out_unit=2e-6, c_out_unit=0.1e-15)
 
 
@@ -53,8 +55,10 @@ def synthetic_stage(fit, units, code, drive_at):
         series("g", "a", 1j * omega * fit.cgd)
         y[index["a"], index["g"]] += at_centre(omega, fit.gm)
         shunt("a", cascode + dump + 1j * omega * (fit.ca + end + WIRE))
+        y[index["a"], index["o"]] -= fit.rho * cascode
         series("a", "s", coil_admittance(omega, LM))
         shunt("s", switched + 1j * omega * (fit.cs0 + on * fit.cs_unit + end + WIRE))
+        y[index["s"], index["o"]] -= fit.rho * switched
         y[index["o"], index["a"]] -= at_centre(omega, fit.eta_cascode) * cascode
         y[index["o"], index["s"]] -= at_centre(omega, fit.eta_switch) * switched
         own = fit.g_out + on * fit.g_out_unit + 1j * omega * (fit.c_out + on * fit.c_out_unit)
@@ -71,17 +75,17 @@ def synthetic_stage(fit, units, code, drive_at):
     return values
 
 
-def synthetic_nodes(fit=KNOWN, units=VGA2_UNITS, codes=(0, 7)):
+def synthetic_nodes(fit=KNOWN, units=VGA2_UNITS, codes=CODES):
     nodes = {}
     for code in codes:
         nodes[code] = synthetic_stage(fit, units, code, "t")
         output = synthetic_stage(fit, units, code, "o")
-        for key in ("a", "s", "o", "i"):
+        for key in ("g", "a", "s", "o", "i"):
             nodes[code][key + "_output"] = output[key]
     return nodes
 
 
-def fitted(nodes, codes=(0, 7)):
+def fitted(nodes, codes=CODES):
     return fit_stage(FREQUENCY, nodes, codes, VGA2_UNITS, LM, WIRE, WIRE)
 
 
@@ -89,7 +93,7 @@ def fitted(nodes, codes=(0, 7)):
 
 def test_synthetic_stage_is_recovered():
     found = fitted(synthetic_nodes())
-    for name in ("cgd", "ca", "g_top", "beta", "cs0", "cs_unit", "cc", "cg", "c_out", "g_out_unit"):
+    for name in ("cgd", "ca", "g_top", "beta", "kappa", "rho", "cs0", "cs_unit", "cc", "cg", "c_out", "g_out_unit"):
         assert getattr(found, name) == pytest.approx(getattr(KNOWN, name), rel=0.02), name
     assert found.gg == pytest.approx(KNOWN.gg + GATE_BIAS, rel=0.02)
     for name in ("gm", "eta_cascode", "eta_switch"):
@@ -104,23 +108,36 @@ def test_a_factor_of_two_is_seen():
     assert found.cs_unit == pytest.approx(2 * KNOWN.cs_unit, rel=0.02)
 
 
-def test_both_orders_of_the_codes_agree():
+def test_every_order_of_the_codes_agrees():
     nodes = synthetic_nodes()
-    one, other = fitted(nodes, (0, 7)), fitted(nodes, (7, 0))
+    one, other = fitted(nodes, CODES), fitted(nodes, tuple(reversed(CODES)))
     for name, value in one.__dict__.items():
-        assert getattr(other, name) == pytest.approx(value, rel=1e-9, abs=1e-18), name
+        assert getattr(other, name) == pytest.approx(value, rel=1e-6, abs=1e-18), name
 
 
-def test_two_middle_codes_fit_alike():
-    nodes = synthetic_nodes(codes=(2, 5))
-    found = fitted(nodes, (2, 5))
+def test_middle_codes_alone_fit_alike():
+    codes = (2, 3, 5)
+    found = fitted(synthetic_nodes(codes=codes), codes)
     assert found.cgd == pytest.approx(KNOWN.cgd, rel=0.02)
     assert found.beta == pytest.approx(KNOWN.beta, rel=0.02)
+    assert found.kappa == pytest.approx(KNOWN.kappa, rel=0.02)
+
+
+def test_two_codes_are_too_few():
+    with pytest.raises(ValueError, match="3 or more different codes"):
+        fitted(synthetic_nodes(codes=(0, 7)), (0, 7))
 
 
 def test_one_code_twice_fails():
-    with pytest.raises(ValueError, match="two different codes"):
-        fitted(synthetic_nodes(), (7, 7))
+    with pytest.raises(ValueError, match="3 or more different codes"):
+        fitted(synthetic_nodes(), (0, 7, 7))
+
+
+def test_share_above_one_is_held_at_one():
+    strong = StageFit(**{**KNOWN.__dict__, "eta_cascode": complex(1.2, 0.0)})
+    found = fitted(synthetic_nodes(strong))
+    assert abs(found.eta_cascode) == pytest.approx(1.0)
+    assert abs(found.eta_switch) <= 1.0
 
 
 def test_missing_value_fails():
@@ -221,13 +238,6 @@ def test_agreement_is_a_magnitude_in_both_orders():
     assert one["phase_error_deg"] == pytest.approx(other["phase_error_deg"])
 
 
-def test_model_that_ignores_the_code_is_caught():
-    transistors = np.linspace(-1.4, 0.0, 32)
-    found = agreement(networks(np.zeros(32)), networks(transistors))
-    assert found["phase_spread_deg"] == pytest.approx(0.0)
-    assert found["phase_error_deg"] == pytest.approx(1.4)
-
-
 def test_agreement_wraps_at_180():
     transistors = np.full(32, 179.5)
     transistors[31] = -179.5
@@ -241,3 +251,120 @@ def test_agreement_wraps_at_180():
 def test_agreement_needs_every_code():
     with pytest.raises(ValueError, match="two-ports"):
         agreement(networks(np.zeros(31)), networks(np.zeros(32)))
+
+
+# LNA AND BUFFER
+
+LG, LS = 7.6e-9, 1e-9
+WIDE = np.linspace(2.0e9, 2.9e9, 19)
+WIDE_OMEGA = 2 * math.pi * WIDE
+
+
+def nodal(size, elements, drive):
+    """Node voltages of a small network: elements are (one, two, admittance) with None for VSS, or
+    (row, column, value) transfers marked by a fourth item."""
+    y = np.zeros((size, size), dtype=complex)
+    for element in elements:
+        if len(element) == 4:
+            row, column, value, _ = element
+            y[row, column] += value
+            continue
+        one, two, value = element
+        for node in (one, two):
+            if node is not None:
+                y[node, node] += value
+        if one is not None and two is not None:
+            y[one, two] -= value
+            y[two, one] -= value
+    return np.linalg.solve(y, drive)
+
+
+def test_input_elements_are_recovered():
+    known = dict(c_rfin=30e-15, cin=2.9e-12, gg=1e-4, cg=25e-15, cgs=600e-15, gm=complex(0.038, -0.004), cs=200e-15,
+                 trans=complex(-0.036, 0.008), g_out=2e-4, c_out=90e-15)
+    rfin, lna_in, gate, source = range(4)
+    voltages = {key: np.empty(len(WIDE), dtype=complex) for key in ("rfin", "lna_in", "gate", "source")}
+    for k, omega in enumerate(WIDE_OMEGA):
+        gm = at_centre(omega, known["gm"])
+        elements = [(rfin, None, 1 / 50 + 1j * omega * (known["c_rfin"] + LG * 1e-5)),
+                    (rfin, lna_in, coil_admittance(omega, LG)), (lna_in, None, 1j * omega * LG * 1e-5),
+                    (lna_in, gate, 1j * omega * known["cin"]), (gate, None, known["gg"] + 1j * omega * known["cg"]),
+                    (gate, source, 1j * omega * known["cgs"]),
+                    (source, None, coil_admittance(omega, LS) + 1j * omega * (LS * 1e-5 + known["cs"])),
+                    (source, gate, -gm, "transfer"), (source, source, gm, "transfer")]
+        solved = nodal(4, elements, np.array([1 / 50, 0, 0, 0]))
+        for key, node in zip(voltages, (rfin, lna_in, gate, source)):
+            voltages[key][k] = solved[node]
+    voltages["t1"] = 3 * np.exp(1j * (WIDE - 2.44e9) / 2e8)
+    vgs = voltages["gate"] - voltages["source"]
+    drive = at_centre(WIDE_OMEGA, known["trans"]) * vgs - (known["g_out"] + 1j * WIDE_OMEGA * known["c_out"]) * voltages["t1"]
+    found = fit_input(WIDE, voltages, LG, LS, drive)
+    for name, value in known.items():
+        assert abs(getattr(found, name) - value) < 1e-6 * abs(value), name
+
+
+def test_buffer_elements_are_recovered():
+    known = dict(cin=3.3e-12, gs=1.5e-3, cs=120e-15, gm=complex(0.024, -0.0005), gl=0.0175, cd=45e-15,
+                 cout=9.8e-12, c_rfout=30e-15)
+    t3, source, drain, rfout = range(4)
+    runs = []
+    for port in (0, 1):
+        run = {key: np.empty(len(WIDE), dtype=complex) for key in ("t3", "source", "drain", "rfout")}
+        for k, omega in enumerate(WIDE_OMEGA):
+            gm = at_centre(omega, known["gm"])
+            elements = [(t3, None, 1e6 if port == 0 else 1 / 200), (t3, source, 1j * omega * known["cin"]),
+                        (source, None, known["gs"] + 1j * omega * known["cs"]),
+                        (source, source, gm, "transfer"), (drain, source, -gm, "transfer"),
+                        (drain, None, known["gl"] + 1j * omega * known["cd"]), (drain, rfout, 1j * omega * known["cout"]),
+                        (rfout, None, 1 / 50 + 1j * omega * known["c_rfout"])]
+            solved = nodal(4, elements, np.array([1e6 if port == 0 else 0, 0, 0, port / 50]))
+            for key, node in zip(run, (t3, source, drain, rfout)):
+                run[key][k] = solved[node]
+        runs.append({**run, "load": 0 * WIDE + 0j, "port": port})
+    found = fit_buffer(WIDE, runs, known["cin"])
+    for name, value in known.items():
+        assert abs(getattr(found, name) - value) < 1e-6 * abs(value), name
+
+
+# ROWS ON THE MODEL
+
+def model_limits():
+    rows = tomllib.loads((ROOT / "signoff" / "aquastep.toml").read_text())["spec"]
+    return {row["figure"]: row["max"] for row in rows if row["figure"].startswith("model.")}
+
+
+def test_gain_error_at_the_centre_and_over_the_band():
+    transistors = networks(np.zeros(32), np.linspace(3.0, 21.0, 32))
+    gains = np.linspace(3.0, 21.0, 32)
+    gains[9] += 0.3
+    found = agreement(networks(np.zeros(32), gains), transistors)
+    assert found["gain_error_db"] == pytest.approx(0.3)
+    assert found["gain_error_band_db"] == pytest.approx(0.3)
+
+
+def test_gain_error_band_sees_the_band_edge():
+    transistors = networks(np.zeros(32))
+    model = networks(np.zeros(32))
+    model[4].s[-1, 1, 0] *= 10 ** (1.0 / 20)
+    found = agreement(model, transistors)
+    assert found["gain_error_db"] == pytest.approx(0.0)
+    assert found["gain_error_band_db"] == pytest.approx(1.0)
+
+
+def test_model_that_ignores_the_code_is_caught():
+    limits = model_limits()
+    phases, gains = np.linspace(-1.4, 0.0, 32), np.linspace(3.0, 21.0, 32)
+    blind = networks(np.full(32, phases[31]), np.full(32, gains[31]))
+    found = agreement(blind, networks(phases, gains))
+    assert found["gain_error_db"] > limits["model.gain_error_db"]
+    assert found["gain_error_band_db"] > limits["model.gain_error_band_db"]
+
+
+def test_wide_errors():
+    transistors = networks(np.zeros(3), np.array([3.0, 12.0, 21.0]))
+    model = networks(np.array([0.0, 2.0, 0.0]), np.array([3.5, 12.0, 21.0]))
+    model[2].s[:, 0, 0] += 0.01
+    found = wide_agreement(model, transistors)
+    assert found["s21_error_wide_db"] == pytest.approx(0.5)
+    assert found["s21_phase_error_wide_deg"] == pytest.approx(2.0)
+    assert found["s11_error_wide_db"] == pytest.approx(-40.0)

@@ -9,6 +9,41 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["iref", "lna", "vga1", "vga2", "buf"]
 START_UP_DEVICE = "XM11"  # pulls the PMOS gate line down while the reference sits at zero
+REFERENCE_RESISTOR = "XRs"
+PROBE_RESISTOR = "XRref_probe"
+
+# (process, R and C section of the kit, temperature in C, supply in V)
+CORNERS = {
+    "tt": ("tt", None, 27, 1.8),
+    "ss_lowrc_hot": ("ss", "low", 85, 1.7),
+}
+
+
+def combined_library():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def model_lines(process, rc):
+    """The kit's section for the FET corner, moved to another R and C corner where one is given."""
+    library = combined_library()
+    if rc is None:
+        return f".lib {library} {process}"
+
+    # The combined library has no section for a FET corner with other R and C, so the FET corner's
+    # own section is copied with its R and C files exchanged, as the sign-off tool does.
+    text = library.read_text()
+    section = re.search(rf"(?ms)^\.lib {process}\n(.*?)^\.endl {process}$", text)
+    assert section, f"{library}: no section {process}"
+    body = section.group(1)
+    for typical, corner in [("parameters_res_nom", f"parameters_res_{rc}"),
+                            ("parameters_cap_nom", f"parameters_cap_{rc}"),
+                            ("res_typical__cap_typical", f"res_{rc}__cap_{rc}")]:
+        assert typical in body, f"{library}: section {process} has no {typical}"
+        body = body.replace(typical, corner)
+    body = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {library.parent / match.group(1)}", body)
+    for path in re.findall(r"(?m)^\.include (\S+)", body):
+        assert Path(path).exists(), f"{path} is not in the kit"
+    return body
 
 
 def netlists(without=None):
@@ -27,11 +62,12 @@ def netlists(without=None):
     return text
 
 
-def run_startup(folder, cells_text):
+def run_startup(folder, cells_text, corner="tt"):
+    process, rc, temperature, vdd = CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells_text)
-    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = (ROOT / "tests/cases/startup_case.sp").read_text().format(models=models, root=ROOT, cells=folder / "cells.spice")
+    deck = (ROOT / "tests/cases/startup_case.sp").read_text().format(
+        models=model_lines(process, rc), root=ROOT, cells=folder / "cells.spice", temp=temperature, vdd=vdd)
     (folder / "startup_case.sp").write_text(deck)
     # the kit's init, as signoff gives it; without it the same netlist biases differently
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -43,8 +79,33 @@ def run_startup(folder, cells_text):
                           capture_output=True, text=True, env=environment, timeout=120)
 
 
+def instance(text, name):
+    """(device, {parameter: value}) of one instance line, continuation lines joined."""
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        fields = line.split()
+        if fields and fields[0].upper() == name.upper():
+            nodes_and_device = [field for field in fields[1:] if "=" not in field]
+            parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            return nodes_and_device[-1], parameters
+    pytest.fail(f"no instance {name}")
+
+
+def test_probe_matches_reference_resistor():
+    reference = instance(netlists(), REFERENCE_RESISTOR)
+    probe = instance((ROOT / "benches/startup.sp").read_text(), PROBE_RESISTOR)
+    assert probe[0] == reference[0]
+    for key in ["w", "l", "mult", "m"]:
+        assert float(probe[1][key]) == float(reference[1][key]), key
+
+
 def test_intact_reference_settles(tmp_path):
     done = run_startup(tmp_path, netlists())
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^settle_us = ", done.stdout), done.stdout
+
+
+def test_intact_reference_settles_at_ss_lowrc_hot(tmp_path):
+    done = run_startup(tmp_path, netlists(), corner="ss_lowrc_hot")
     assert done.returncode == 0, done.stderr
     assert re.search(r"(?m)^settle_us = ", done.stdout), done.stdout
 

@@ -7,10 +7,8 @@ E {}
 T {replica, 1/20 of XMt} -440 80 0 0 0.2 0.2 {}
 T {125 uA gives 2.5 mA} -440 100 0 0 0.2 0.2 {}
 T {transconductor, 2.5 mA} -60 80 0 0 0.2 0.2 {}
-T {estimated wire load} 100 30 0 0 0.2 0.2 {}
 T {main cascode, 10 units} -250 -175 0 0 0.2 0.2 {}
 T {dump device, 1 unit} 380 -175 0 0 0.2 0.2 {}
-T {estimated wire load} -60 -320 0 0 0.2 0.2 {}
 T {cascode gate RC, RF ground} -520 -400 0 0 0.2 0.2 {}
 T {like the switch gates} -520 -380 0 0 0.2 0.2 {}
 T {G0, 1 unit} 800 -290 0 0 0.2 0.2 {}
@@ -20,7 +18,6 @@ T {1 pF is over 20x the switch gates} 580 -10 0 0 0.2 0.2 {}
 T {unit lvt W=6 L=0.15. 6 um units hold node A within 35 mV} 800 -640 0 0 0.2 0.2 {}
 T {over the codes, and lvt leaves A its headroom} 800 -620 0 0 0.2 0.2 {}
 T {one instance per unit so that mismatch acts on each} 800 -600 0 0 0.2 0.2 {}
-T {estimated wire load} 900 80 0 0 0.2 0.2 {}
 N -340 0 -310 0 {lab=vss}
 N -340 30 -340 50 {lab=vss}
 N -340 -30 -340 -60 {lab=ib}

@@ -7,10 +7,8 @@ E {}
 T {replica, 1/20 of XMt} -440 80 0 0 0.2 0.2 {}
 T {125 uA gives 2.5 mA} -440 100 0 0 0.2 0.2 {}
 T {transconductor, 2.5 mA} -60 80 0 0 0.2 0.2 {}
-T {estimated wire load} 100 30 0 0 0.2 0.2 {}
 T {main cascode, 2 units} -250 -175 0 0 0.2 0.2 {}
 T {dump device, 22 units} 380 -175 0 0 0.2 0.2 {}
-T {estimated wire load} -60 -320 0 0 0.2 0.2 {}
 T {cascode gate RC, RF ground} -520 -400 0 0 0.2 0.2 {}
 T {like the switch gates} -520 -380 0 0 0.2 0.2 {}
 T {G2, 4 units} 800 -290 0 0 0.2 0.2 {}
@@ -21,7 +19,6 @@ T {1 pF is over 20x the 16 G4 gates} 580 -10 0 0 0.2 0.2 {}
 T {unit lvt W=1.2 L=0.15 at about 0.17 V overdrive,} 800 -900 0 0 0.2 0.2 {}
 T {so 20 mV on a pin moves a carry step well under 0.1 dB} 800 -880 0 0 0.2 0.2 {}
 T {one instance per unit so that mismatch acts on each} 800 -860 0 0 0.2 0.2 {}
-T {estimated wire load} 900 80 0 0 0.2 0.2 {}
 N -340 0 -310 0 {lab=vss}
 N -340 30 -340 50 {lab=vss}
 N -340 -30 -340 -60 {lab=ib}

@@ -1,8 +1,8 @@
 * Start-up bench on the IP's own netlists, filled in by tests/test_startup_case.py
-.lib {models} tt
+{models}
 .include {root}/spice/coil.spice
 .include {cells}
-.temp 27
+.temp {temp}
 .include {root}/benches/startup.sp
-.param vdd=1.8 ramp=1u
+.param vdd={vdd} ramp=1u
 .end

@@ -384,3 +384,349 @@ Run on 2026-12-20. It wrote `build/touchstone/aquastep_code00.s2p` to `aquastep_
 10 GHz. `meas/stab.py` now takes K from scikit-rf's own stability. On the same stab run the hand
 formula and scikit-rf gave the same figures to every printed digit: K at least 1271.490216 (code 31,
 2.29 GHz) and abs(delta) at most 0.808889.
+
+### Start-up guard blind at ss_lowrc_hot
+- Seen: `signoff sim signoff/aquastep.toml sp startup --corner ss_lowrc_hot --samples 0` of
+  2026-12-20 printed no start-up figure. The reference ended at 136.49 uA, 36% above the 100 uA
+  design value, outside the guard's 30% window.
+- Cause: the core runs near weak inversion, so its current goes as T/R. The low resistor corner at
+  85 C lifts it well past any fixed window around the tt value, although the reference is healthy.
+- Fix: the start-up deck carries a copy of the reference resistor (res_high_po, W 1 um, L 0.6 um) fed
+  100 uA, and writes its voltage, its current and the circuit temperature. `meas/startup.py` takes R
+  from them and expects I = n VT ln(K) / R with K = 4 and n = 1.6 (the tt run reads 1.62). The
+  window is now 20% of that expected current. A test checks that the copy keeps the schematic's
+  device and geometry.
+
+The ratio of the final reference current to the expected one, from `signoff sim
+benches/cross_corners.toml startup` over the 61 corners of `make cross-corners`, both ramps, on
+2026-12-20 (the two ramps gave the same ratio at every corner):
+
+| Corner | R read (ohm) | Reference (uA) | Actual over expected |
+|---|---|---|---|
+| tt | 574.6 | 100.97 | 1.011 |
+| ss_hot | 653.9 | 99.48 | 0.950 |
+| ss_cold | 634.7 | 72.13 | 1.027 |
+| ff_cold | 494.9 | 101.17 | 1.123 |
+| ss_lowrc_hot | 499.3 | 136.49 | 0.995 |
+
+Over all 61 corners the ratio lies between 0.945 (sf, high R and C, 85 C, 1.7 V) and 1.129 (fs, low
+R and C, -40 C, 1.9 V). It rises with the supply by about 4% from 1.7 to 1.9 V and falls with
+temperature, because the core leaves weak inversion as VT shrinks. A 20% window keeps 7 points of
+margin at the worst corner, and a 15% window would keep only 2, so we stopped at 20%. Every one of
+the 122 runs printed settle_us, the largest being 0.0025 us at ss_cold with the 1 us ramp.
+
+## Verilog-A model with its input match and buffer as elements
+
+The second model writes the input match (Lg, the input MIM, the input device with its MIM extension,
+and Ls) and the buffer (input MIM, common-gate device, load resistor to its branch, output MIM) as
+their elements. Both ports are AC-coupled by those MIMs, and the supply branches see VDD less its own
+average over 1 us, so no internal node carries DC. The supply current is the parameter `idd`, taken
+from the IP's operating point at code 31. Each stage is fitted at every one of its codes over 2.0 to
+2.9 GHz, and the fitted card of each corner is written into the bench's run folder and collected by
+`make model-cards`. The figures in the notes below come from `signoff sim signoff/aquastep.toml
+model` on 2026-12-20 on commit fc58a10 with the working tree's changes, at tt unless a note names
+another corner. The VGA cores were being redrawn on the same day, so the transistor spreads quoted
+here differ from one note to the next.
+
+### Gain tilt over the band from constant end blocks
+- Seen: the landed model was 0.78 to 1.27 dB off in S21 magnitude over the band (release run of
+  commit 635836f). At tt its error rose in a straight line from -0.58 dB at 2.40 GHz to +1.11 dB at
+  2.48 GHz, nearly the same at every code, and was 0.47 dB at 2.44 GHz.
+- Cause: the LNA's and the buffer's transfers and both port admittances were complex constants with a
+  quadrature part. That form keeps a phase slope but no magnitude slope, while the input match and the
+  output network have both.
+- Fix: the input match and the buffer are now elements, fitted from the whole IP's node voltages with
+  either port driven. The error at each code is flat within 0.05 dB across the band.
+
+### Output shares above 1 from the missing drain term
+- Seen: with the output shares held at 1, the model's gain error was 2.07 dB and its phase error
+  1.95 deg. Left free, VGA1's shares came out 1.15 (Mc) and 1.32 (switches).
+- Cause: a cascode unit's source current is g Vs - gds Vo. The fit read the units' conductance at S
+  as if it were g alone, and the output swing lowers what S shows, so the output current per unit of
+  that conductance came out above 1.
+- Fix: each conducting unit now pulls rho times its own conductance from the output voltage, at A for
+  Mc and at S for the switches. The run driven from the output net separates the two at S. rho came
+  out 0.067 at tt, where the Mc copy's operating point gives gds / (gm + gmbs + gds) = 0.064. The
+  shares then lie between 0.81 and 1.0 at every corner.
+
+### Transconductor read low at node A
+- Seen: VGA1's transconductance fitted 23.4 to 24.2 mS against 27.7 mS at its copy's operating point,
+  the stage's output current was 1.1 dB low at every VGA1 code, and the model's gain error was 1.06
+  to 1.23 dB. The power law through a code-0 conductance fitted at A gave beta1 = 1.07.
+- Cause: at A the transconductor's current and the units' conductance act alike, so whatever the
+  model lacks at A went into both.
+- Fix: the units' power law now runs only through the codes with switch units on, whose conductance
+  is read at S. The transconductance and A's capacitance are then fitted to the whole stage: the
+  voltages at A and S and the output current at every code, from the measured gate and output
+  voltages, in three Gauss-Newton steps. VGA1's transconductance came out 26.5 mS at tt, and the
+  model's gain error 0.37 dB.
+
+### VGA2's gain slope against its code
+- Seen: after the fix above, VGA2's output current at tt ran from 0.33 dB high at code 0 to 0.23 dB
+  low at code 7, in the stage deck and in the IP alike.
+- Cause: Mc and Md, 24 of VGA2's units at every code, were given the switch units' conductance. How
+  the current divides between them and the switches sets how the stage's gain moves with its code.
+- Fix: kappa, an Mc or Md unit's conductance over a switch unit's, is chosen by a golden-section
+  search on the stage's errors. Phase errors weigh against gain errors as the model rows' limits do
+  (1.5 deg against 0.5 dB): weighed alike, the gain error fell to 0.13 dB but the phase error rose to
+  1.64 deg. kappa came out 0.99 for VGA1 and 1.10 for VGA2 at tt.
+
+### Buffer elements not fixed by its node voltages
+- Seen: the buffer's source-node conductance fitted -4.5 mS, and a synthetic buffer in the unit tests
+  was not recovered.
+- Cause: with VGA2's output voltage given, the source node's voltage fixes only the ratios of its
+  elements. The drain also follows the source with a nearly constant ratio, so the device's output
+  conductance trades against its transconductance and the load resistor.
+- Fix: the input MIM comes from an ammeter at it in VGA2's stage deck, and the device's output
+  conductance is not fitted apart from the transconductance and the load. The source-node conductance
+  is then -0.18 mS at tt, still slightly negative (see the open points below).
+
+### DC path and a reserved word in the model
+- Seen: the review's M2 found RFOUT at 1.47 V with 50 ohm at each port and 16 to 18 mA drawn. OpenVAF
+  also warned that the node `buf` is a reserved word, and `make model` passed.
+- Cause: controlled sources sensed nodes that sat at VDD through the coils and supply branches. OpenVAF
+  exits with 0 after a warning.
+- Fix: every internal node now sits at 0 V (see the section's opening). A pytest runs the tt card in
+  ngspice with 50 ohm at each port at codes 0 and 31 and reads 0 V at both ports and exactly `idd`
+  from the supply. The branch node is now `vload`, the leaf's own pin name, and `make model` removes
+  the compiled model and fails on any warning in OpenVAF's log.
+
+### Agreement of the second model at the five locked corners
+Run with `signoff sim signoff/aquastep.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot -j 2`
+on 2026-12-20. It took 32 s for the five corners on two workers, about 12 s a corner. The committed
+cards come from this run.
+
+| Corner | Gain error at 2.44 GHz (dB) | Gain error over the band (dB) | Phase error (deg) | Model spread (deg) | Transistor spread (deg) | Spread error (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.103 | 0.117 | 0.82 | 2.63 | 2.73 | 0.10 |
+| ss_hot | 0.136 | 0.141 | 0.77 | 2.85 | 2.96 | 0.11 |
+| ss_cold | 0.122 | 0.128 | 0.73 | 3.27 | 3.17 | 0.09 |
+| ff_cold | 0.139 | 0.167 | 0.90 | 2.37 | 2.28 | 0.10 |
+| ss_lowrc_hot | 0.129 | 0.131 | 0.84 | 2.33 | 2.81 | 0.47 |
+
+Over 2.0 to 2.9 GHz the bench compares the model with the transistors at codes 0, 15 and 31. These
+figures are printed and not limited: `model.s21_error_wide_db` (largest S21 magnitude difference),
+`model.s21_phase_error_wide_deg` (largest S21 phase difference, not against a reference code) and
+`model.s11_error_wide_db` (the largest magnitude of the vector difference in S11, in dB).
+
+| Corner | S21 magnitude (dB) | S21 phase (deg) | S11 vector difference (dB) |
+|---|---|---|---|
+| tt | 0.147 | 1.31 | -37.9 |
+| ss_hot | 0.149 | 0.90 | -40.4 |
+| ss_cold | 0.147 | 0.91 | -40.2 |
+| ff_cold | 0.186 | 2.08 | -34.1 |
+| ss_lowrc_hot | 0.134 | 1.39 | -40.8 |
+
+Fitted values beside the operating point of the stage decks' copies (transconductor gm, and gm +
+gmbs + gds and css + capbs of one Mc finger) and of the IP's own LNA and buffer devices, at tt:
+
+| Value | Fitted | Operating point |
+|---|---|---|
+| VGA1 transconductance (mS) | 26.5 | 27.7 |
+| VGA2 transconductance (mS) | 26.3 | 27.1 |
+| VGA1 unit conductance at code 3 (mS) | 2.21 | 2.29 |
+| VGA2 unit conductance at code 7 (mS) | 0.461 | 0.480 |
+| VGA1 unit capacitance at S (fF) | 7.1 | 3.7 |
+| VGA2 unit capacitance at S (fF) | 1.43 | 0.91 |
+| LNA input device transconductance (mS) | 35.9 | 40.9 |
+| Buffer transconductance, gm + gmbs (mS) | 24.7 | 25.1 |
+
+The fitted unit capacitance is the added capacitance at S of one on unit plus the off-state
+capacitance at S shared over every switch unit. It therefore carries the drawn core's S wiring, which
+the copy's finger does not have. At every corner the VGA and buffer transconductances are within 6%
+of the operating point, and the LNA's lies 9 to 18% below it.
+
+In a faults run on the same day (`signoff run signoff/aquastep.toml --only faults`), the frozen-code
+patch failed model_gain_error at all five corners with 18.1 to 18.8 dB, and the coil patch failed
+model_phase_spread with 27.2 to 36.0 deg and phase_spread with 27.1 to 35.7 deg. That run was stopped
+during its clean-copy pass over every other row, so it gave no verdict of its own.
+
+Open points of the second model:
+- VGA1's node-A capacitance fits -15 fF at tt. The gate-node conductance of the LNA (-0.19 mS) and
+  the buffer's source-node conductance (-0.18 mS) are also slightly negative. Each stands in for
+  something the elements lack, which was not traced.
+- The LNA's output current over its fitted transconductance is 1.02 to 1.07 (printed as
+  `model.lna_share`), because that transconductance reads 9 to 18% below the operating point. It is
+  not bounded, since bounding it moves the gain by the same amount.
+- The model has no noise, compression, power-down or low-gain mode yet.
+
+### Drawn cores: partner fingers refused by LVS
+- Seen: in the first two-finger row, a unit with no partner of its own group shared its source with
+  a dummy finger whose diffusions were both on that source and whose gate pad was bridged to the
+  unit's. `signoff run signoff/vga1.toml` (2026-12-20) failed LVS with "nfet_01v8_lvt: 7 in the
+  layout, 4 in the schematic", the dummies' gates sitting on cas, g0i and g1i.
+- Cause: LVS drops a dummy only when all its terminals are on one net. The dummy's gate cannot go to
+  vss instead, because at the 0.44 um shared pitch a separate gate's end cap lies 0.20 um from the
+  unit's gate pad (poly spacing 0.21 um), and the schematic does not list dummies.
+- Fix: VGA2 pairs every unit with one of the same gate and source, its two Mc units with two Md
+  units in the two centre strips. In VGA1 both G1 units, G0 and Md stand alone, each with its drain
+  diffusion drawn on to the strip's length, so their sa and sb equal every other unit's (0.29 and
+  0.73 um, measured on the GDS by `make stress`). Not met: these four units have no gate finger beside
+  their drain, so their poly context still differs from that of the paired units.
+
+### Drawn cores: layout rules met while sizing the conductors
+- Seen: DRC of the sized cores (`signoff run`, 2026-12-20) failed met1.2 where a VGA1 source riser
+  passed a vdump via, LU.2 at the far end of VGA1's row, and met2.3b and m2.3ab at the
+  transconductor's new source plate.
+- Cause: a 0.27 um riser passed a via1 whose metal1 is 0.36 um wide at the 0.44 um pitch. VGA1's row
+  grew by four strips, so its right end lay more than 15 um from the ring. Metal2 wider than 3 um
+  needs 0.28 um to other metal2, and the plate lay 0.21 um from the input strap.
+- Fix: a bus via keeps its metal1 to the cut's width and takes the wider enclosure at its ends. A
+  p-tap beside the right dummy is tied to the dummy's plate. The plate covers the inner source
+  columns, and the two end columns keep straps of their own.
+
+### Drawn cores: the planted layout fault stopped building
+- Seen: `signoff run signoff/vga2.toml` (2026-12-20) reported that the build of
+  vga_dump_source_on_s failed, which is no catch, because the layout script refused strip {md mc}.
+- Cause: the script refused a strip whose two units have different sources, and the patch moves
+  Md's source to S while VGA2's centre strips pair Md with Mc.
+- Fix: the script checks only that a strip's units share a gate, which the bridged pads need, and
+  the shared column takes the source of the strip's first unit. LVS judges the nets and catches the
+  patch again. The patch itself is unchanged.
+
+### Drawn cores: li on VGA2's source columns
+- Seen: in the RC design run (`make rc`, 2026-12-20), VGA2's stage at tt read 5.80 dB and a spread
+  of 2.83 deg, against 6.89 dB and 1.01 deg on the capacitance-only view. Shorting the wire
+  resistance of S alone gave back 0.74 dB, and of vss 0.57 dB.
+- Cause: the 1.2 um units had li alone on their sources, with one mcon below the strip, which puts
+  tens of ohms in series with every switch's source. S is the switches' common-gate input, so the
+  resistance changes the switch branch's conductance and moves the compensation null.
+- Fix: every source column keeps metal1 up the whole strip with mcons along it, as VGA1's did. The
+  RC view then reads 6.23 dB and 0.99 deg at tt. The metal1 moves VGA2's capacitance-only spread at
+  the corners (see the stage-spread note below), so LM2 must be swept again on these cores.
+
+### Current density of the drawn cores (`make current-density`, 2026-12-20)
+The layout script sizes every bus, riser and via from its table of DC currents with 20% of headroom,
+against the average limits at a 90 C junction that it reads from the kit's technology LEF. The run
+takes each conductor's current from the chain's operating point on the schematics
+(`signoff sim signoff/aquastep.toml currents --schematic`) at the five locked corners and codes 0
+and 31. Cuts are counted in the GDS. Every conductor is within its limit, and no current in the
+layout's table lies below the simulated worst. Each line is the most loaded piece of its kind.
+
+| Core | Conductor | Current (mA) | Worst at | Size | Density | Limit |
+|---|---|---|---|---|---|---|
+| VGA1 | out bus, metal2 | 3.13 | ss_lowrc_hot, code 31 | 1.35 um | 2.32 mA/um | 2.8 mA/um |
+| VGA1 | A bus, metal2 | 3.37 | ss_lowrc_hot, code 31 | 1.46 um | 2.31 mA/um | 2.8 mA/um |
+| VGA1 | vss bar, metal1 | 3.54 | ss_lowrc_hot, code 31 | 1.53 um | 2.31 mA/um | 2.8 mA/um |
+| VGA1 | A riser, metal1 (two units) | 0.61 | ss_lowrc_hot, code 0 | 0.27 um | 2.25 mA/um | 2.8 mA/um |
+| VGA1 | out riser, via1 and mcon | 0.30 | ss_lowrc_hot, code 0 | 2 cuts each | 0.152 mA/cut | 0.29 and 0.36 mA/cut |
+| VGA1 | A riser, via1 | 0.61 | ss_lowrc_hot, code 0 | 4 cuts | 0.152 mA/cut | 0.29 mA/cut |
+| VGA1 | vdump riser, via1 and mcon | 0.30 | ss_lowrc_hot, code 0 | 2 cuts each | 0.152 mA/cut | 0.29 and 0.36 mA/cut |
+| VGA2 | vdump bus, metal2 | 2.88 | ss_lowrc_hot, code 0 | 1.25 um | 2.31 mA/um | 2.8 mA/um |
+| VGA2 | A bus, metal2 | 3.29 | ss_lowrc_hot, code 31 | 1.42 um | 2.32 mA/um | 2.8 mA/um |
+| VGA2 | out bus, metal2 | 1.83 | ss_lowrc_hot, code 31 | 0.80 um | 2.29 mA/um | 2.8 mA/um |
+| VGA2 | vss bar, metal1 | 3.46 | ss_lowrc_hot, code 31 | 1.50 um | 2.31 mA/um | 2.8 mA/um |
+| VGA2 | A riser, via1 and mcon | 0.26 | ss_lowrc_hot, code 0 | 4 cuts each | 0.065 mA/cut | 0.29 and 0.36 mA/cut |
+| VGA2 | out riser, via1 and mcon | 0.13 | ss_lowrc_hot, code 0 | 1 cut each | 0.129 mA/cut | 0.29 and 0.36 mA/cut |
+| both | transconductor column, via1 | 0.34 | ss_lowrc_hot, code 31 | 6 cuts | 0.056 mA/cut | 0.29 mA/cut |
+
+ss_lowrc_hot is the worst corner for nearly every conductor, because the reference runs about 40%
+high there. The widths are those the script records as it draws, and the check takes them from its
+record rather than measuring them on the GDS. The transconductor's source current is judged on the
+0.26 um metal2 at each column's via, although the inner columns now drop into one plate.
+
+### Currents carried on li
+The kit's LEF gives no limit for li1 or licon, so li runs are kept short. These DC currents still
+cross li, at the worst corner of the run above:
+- every unit's drain runs on li from its licons to the mcons at one end of its column: up to 6 um of
+  li carrying 0.30 mA in VGA1 (out at the top, vdump at the bottom) and 1.7 um carrying 0.13 mA in
+  VGA2;
+- every source column crosses li only between its licons and the mcons beside them along the strip,
+  0.61 mA per column at most in VGA1 and 0.26 mA in VGA2;
+- the transconductor and the replica carry their currents on the generator's li under metal1 that
+  covers each finger, with mcons along its whole width.
+The tap ring, the dummies and the gate lines carry no DC current.
+
+### Stress run (`make stress`, 2026-12-20)
+The kit's extraction passes no sa or sb, so the stress model is off in the signed-off netlists.
+`tools/stress_netlist.py` measures every unit gate's distance to both ends of its diffusion strip on
+the GDS, finds 0.29 and 0.73 um for all 14 units of VGA1 and all 52 of VGA2, and writes a copy of
+`signoff extract`'s netlist with those values on every unit. The stage bench then runs on the copy
+(`benches/vga_stress.toml`) and on the signed-off view at tt.
+
+| Stage, tt | Signed-off | With sa and sb | Change |
+|---|---|---|---|
+| VGA1 gain at code 3 (dB) | 21.484 | 21.440 | -0.044 |
+| VGA1 steps at 2.44 GHz (dB) | 0.1538, 0.1297, 0.1155 | 0.1541, 0.1300, 0.1157 | +0.2% each |
+| VGA1 phase spread (deg) | 0.644 | 0.649 | +0.005 |
+| VGA2 gain at code 7 (dB) | 6.893 | 6.854 | -0.039 |
+| VGA2 steps at 2.44 GHz (dB) | 8.696 falling to 0.620 | 8.699 falling to 0.621 | 0.0 to +0.1% |
+| VGA2 phase spread (deg) | 1.056 | 1.027 | -0.028 |
+
+With one diffusion context for every unit the stress model lowers every unit's current drive alike
+(18% less drain current for one 6 um lvt unit at sa 0.29 and sb 0.73 um in a plain ngspice deck at tt,
+VGS 0.7 V and VDS 1.0 V, 2026-12-20), and the transconductor sets
+the current, so the steps move by 0.2% or less. The units' gates are contacted at one end only, and
+no simulation holds their poly resistance.
+
+### RC run (`make rc`, 2026-12-20)
+Each core is extracted with wire resistance (`benches/vga_rc.toml`, a design run; the signed-off
+view stays capacitance only), and the stage bench runs on it at tt. `tools/rc_short.py` then writes
+copies with the wire resistance of one net set to 1 mohm, and the bench runs on each
+(`benches/vga_rc_short.toml`). With every net shorted both cores return the capacitance-only
+figures to 0.001 dB and 0.001 deg, so the difference is wire resistance alone. The first RC run of
+the reworked VGA1 reproduced the earlier loss: 20.70 against 21.51 dB, and a spread of 0.90 against
+0.64 deg.
+
+| Run at tt | VGA1 gain (dB) | VGA1 spread (deg) | VGA2 gain (dB) | VGA2 spread (deg) |
+|---|---|---|---|---|
+| capacitance only (signed-off) | 21.484 | 0.644 | 6.893 | 1.056 |
+| RC | 20.972 | 0.889 | 6.226 | 0.986 |
+| RC, vss shorted | 21.206 | 0.840 | 6.431 | 0.883 |
+| RC, in shorted | 21.154 | 0.854 | 6.437 | 0.872 |
+| RC, A shorted | 21.088 | 0.749 | 5.997 | 0.881 |
+| RC, S shorted | 20.995 | 0.920 | 6.718 | 1.087 |
+| RC, cas shorted | 20.936 | 0.350 | 6.223 | 1.031 |
+| RC, g0i or g2i shorted | 20.972 | 1.045 | 6.226 | 0.825 |
+| RC, g1i or g3i shorted | 20.972 | 1.206 | 6.226 | 1.046 |
+| RC, g4i shorted | | | 6.226 | 1.150 |
+| RC, out, vdump, ib shorted one at a time | 20.94 to 21.00 | 0.886 to 0.898 | 6.19 to 6.26 | 0.94 to 0.99 |
+
+Where the loss is:
+- VGA1 loses 0.51 dB, of which vss carries 0.23 dB, the transconductor's gate (in) 0.18 dB and A
+  0.12 dB. From the vss port, the transconductor's sources sit about 2.1 ohm away and its body about
+  50 ohm away in the extracted mesh, which is a source degeneration of about 0.06 at its
+  transconductance.
+- VGA2 loses 0.67 dB, of which S carries 0.49 dB, vss 0.20 dB and in 0.21 dB. Shorting A lowers
+  VGA2's gain by 0.23 dB, because A's resistance toward the dump units at the row's ends sends a
+  little more of the signal to the cascodes.
+- VGA1's spread rises by 0.25 deg. The cascode gate's resistance (cas) raises it by 0.54 deg, and the
+  resistance of the pin gate lines lowers it by 0.16 to 0.32 deg. The unit gates are contacted at
+  their top end only, 6 um of poly in VGA1, and the models hold no gate resistance.
+
+What was done, each change checked by the RC run of the same day:
+- the transconductor's gate pads are joined by a poly bar on both rows, so that every finger is
+  driven from both ends (VGA1 loss from 0.81 to 0.66 dB together with the next item);
+- the inner source columns drop into one metal2 plate that lands on the vss bar along its width;
+- the vss pin sits on the bar under the transconductor, where the plate lands (VGA1 loss 0.51 dB);
+- every source column keeps metal1 up its strip (see the note on li on VGA2's source columns).
+
+Accepted: the rest of the loss, 0.51 dB in VGA1 and 0.67 dB in VGA2, and VGA1's 0.25 deg. The A
+and S buses are fed from the core's left edge, where the coil's wires land, so S's resistance in
+VGA2 grows toward the row's far end. A feed at the buses' centre or a wider S bus would recover most
+of the 0.49 dB, but both move the capacitance at S on which LM2 is tuned, so neither was drawn.
+Contacting the unit gates at both ends would need a second pad row under the strips, where the
+source risers drop. Both remain open for the next drawing.
+
+### Stage spread after the rework for silicon (`signoff run`, 2026-12-20)
+The reworked cores have buses and risers sized from the current table, two-finger strips, a
+continuous metal1 tap ring (the generator's metal1 stops short of every corner), and a metal3
+return from every MIM bottom plate: each plate's own strap joins a bar over the plates, a spine down
+the ring's right side and a bar along the bottom, which lands on the vss bar at both ends. A
+connectivity probe of the GDS on metal1 to metal3 and their vias alone, without li, finds every
+bottom plate on the vss bar's net. Both `signoff run signoff/vga1.toml` and
+`signoff run signoff/vga2.toml` end in SIGNOFF PASS, with both planted faults caught. The stage
+row's spread in degrees, on the capacitance-only view:
+
+| Core | View | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|---|
+| VGA1 | cores before the rework | 0.660 | 0.649 | 0.478 | 0.595 | 1.005 |
+| VGA1 | reworked | 0.644 | 0.627 | 0.460 | 0.588 | 0.982 |
+| VGA2 | cores before the rework | 0.937 | 0.997 | 0.630 | 0.798 | 3.369 |
+| VGA2 | reworked | 1.056 | 1.632 | 1.779 | 1.520 | 2.116 |
+
+The cores before the rework were run from a clean export of the last commit. VGA1 hardly moves.
+VGA2's spread moved once its source columns took metal1 (before that step it read 1.005, 1.026,
+0.587, 0.754 and 3.435 deg), because the metal1 adds capacitance at S and A beside the out columns
+and so moves the null that LM2 was chosen for. LM2 has not been swept again on these cores. In the
+RC view, VGA2 reads 0.99, 1.44, 1.37, 0.49 and 3.06 deg at the same five corners.
