@@ -12,6 +12,11 @@ The plan's sections on the drawn cores and the model were reviewed in the same w
 built (R10 to R14), and the first cut was reviewed by reading its files, running its CI script and
 checking figures with independent decks (F1 to F5). Those cases are in the second table.
 
+The signed-off release with drawn cores and the model was then reviewed by reading the layout
+script, the extracted netlists, the model, its fit and its bench, and by running the CI script, the
+IP at 60 crossed points and a code-blind copy of the model (L1 to L4, M1 to M5, G1). A review of the
+plan that answered it added P2. Those cases are in the third table.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 10 30 27
@@ -152,7 +157,9 @@ checking figures with independent decks (F1 to F5). Those cases are in the secon
      - The model bench prints the model's own spread and its largest phase error against the
        transistors, held by the project's rows model_phase_spread (6 degrees) and model_phase_error
        (1.5 degrees), and the coil fault has a second entry on the model's spread row.
-       spread_error_deg is printed as a magnitude.
+       spread_error_deg is printed as a magnitude. This was not enough: a code-blind model still
+       passed every model row at ff_cold, where the transistors' spread was small, and no row judged
+       the model's gain (M1, in the third table, which adds the gain-error rows).
      - rows model_agreement, model_phase_error and model_phase_spread; fault coil_x10_model; tests
        of a model that ignores the code and of both orders in ``tests/test_model_fit.py``
    * - R12
@@ -228,3 +235,119 @@ checking figures with independent decks (F1 to F5). Those cases are in the secon
      - ``meas/stab.py`` takes K from scikit-rf's own stability, and ``make touchstone`` writes one
        Touchstone file per code at tt, 0.1 to 10 GHz, into ``build/touchstone``.
      - row rollet_k; ``tests/test_meas_stab.py``; ``make touchstone``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Buses and risers of the drawn cores carried more DC current than the kit's average limits at a
+       90 C junction (VGA1's out bus 0.5 um wide with 2.5 mA, VGA2's vdump bus 0.5 um with 2.3 mA,
+       out risers of one via1 for up to 0.39 mA). DRC, LVS and a capacitance extraction judge no
+       current.
+     - silicon
+     - ``layout/vga.tcl`` holds one table of each conductor's worst DC current and sizes every bus,
+       riser, mcon and via1 count from it with 20% of headroom, against the limits that it reads
+       from the kit's technology LEF. The worst conductor is at 2.32 mA/um against 2.8 mA/um, at
+       ss_lowrc_hot, where the reference runs highest.
+     - ``make current-density``: each conductor's current from the chain's operating point at the
+       five locked corners and codes 0 and 31, its width or cut count (cuts counted on the GDS), its
+       density and its limit; it fails on any conductor over its limit, any missing current and any
+       table value below the simulated worst. ``tests/test_current_density.py``
+   * - L2
+     - The p-tap ring's metal1 was broken at its four corners, so the MIM bottom plates reached VSS
+       through about 300 ohm of li, which moved both stage spreads by as much as LM2 was chosen on.
+     - silicon
+     - The ring's metal1 is continuous. Every MIM bottom plate has its own metal3 strap onto a metal3
+       return (a bar over the plates, a spine down the ring's right side and a bar along the bottom)
+       that lands on the VSS bar at both ends.
+     - LVS and DRC of both cores (``signoff run`` of each core's configuration); a connectivity probe
+       of the GDS on metal1 to metal3 alone, run once and recorded in the design notes
+   * - L3
+     - Units of different bits sat in strips of different length, and the extraction passes no sa or
+       sb, so the kit's stress model is off: VGA1's switches would lose more gm than its Mc units.
+     - margin
+     - Every unit is a two-finger strip that shares its source, with drains outside: VGA2's 1.2 um
+       units pair with a unit of the same gate and source, and each 6 um VGA1 unit is drawn as two
+       3 um fingers. Every finger then has a gate on its source side and a drain column facing
+       another strip or an end dummy, and sa and sb are 0.29 and 0.73 um on all 80 unit fingers.
+       The signed-off netlist still carries no sa or sb, because the kit's extraction passes none.
+     - ``make stress``: sa and sb measured on the GDS and set by hand in a copy of each extracted
+       netlist, stage bench on both at tt (VGA1's steps move by 0.2% or less)
+   * - L4
+     - The signed-off view is capacitance only, and an RC extraction of VGA1 lost 0.8 dB and raised
+       its spread from 0.66 to 0.98 degrees with no cause found.
+     - hidden
+     - The loss is wire resistance, traced by shorting one net's resistance at a time: VGA1's vss,
+       transconductor gate and A, and VGA2's S. The transconductor's gate is now strapped at both
+       ends, its sources drop into a metal2 plate onto the VSS bar, and every source column keeps
+       metal1 up its strip. The rest (about 0.5 dB in VGA1 and 0.7 dB in VGA2 at tt) is accepted and
+       written down; the signed-off view stays capacitance only.
+     - ``make rc``, recorded in the design notes
+   * - M1
+     - A code-blind model passed every model row at ff_cold, and no row judged the model's gain,
+       which a code-blind model misses by about 18 dB.
+     - hides a failure
+     - The model bench prints the largest S21 magnitude difference at any code at 2.44 GHz and over
+       the band, held by the project's rows model_gain_error (0.5 dB) and model_gain_error_band
+       (1.5 dB) at every corner. A planted fault freezes the code inside the model.
+     - rows model_gain_error and model_gain_error_band; fault model_code_frozen; the code-blind test
+       in ``tests/test_model_fit.py``, which compares with the rows' own limits
+   * - M2
+     - The model had a DC path: with 50 ohm at each port RFOUT sat at 1.47 V and the model drew 16 to
+       18 mA, so an array deck of four would inject DC into the next block.
+     - wrong
+     - Both ports are AC-coupled inside the model, the supply branches carry no DC, and the IP's
+       supply current for the corner is the parameter ``idd``, drawn from VDD.
+     - ``tests/test_model_dc.py``: both port voltages at 0 V and the supply current at ``idd``, at
+       codes 0 and 31
+   * - M3
+     - Off the band the model departed fast, its S11 was a constant, and an input constant became a
+       negative capacitor.
+     - limited
+     - The input match (Lg, the input MIM, the input device with its extension, Ls) and the buffer
+       are written as their elements, and the fit spans 2.0 to 2.9 GHz.
+     - the model bench prints the S21 and S11 errors at codes 0, 15 and 31 over 2.0 to 2.9 GHz;
+       recorded in the datasheet
+   * - M4
+     - No fitted parameter set was shipped, and the model had no supply current, noise or
+       compression.
+     - ecosystem
+     - ``make model-cards`` writes one card per locked corner into ``model/``, each naming the run
+       that made it. Noise and compression are not in the model yet; they come with the modes.
+     - ``tests/release_model_cards.py``, run by ``make test`` after the release run, fails when a
+       committed card differs from the release run's fit; ``tests/test_model_cards.py``
+   * - M5
+     - Fitted values were not physical: output shares of 1.22 and 1.5, and unit capacitances 36 times
+       apart for units 5 times apart.
+     - margin
+     - The shares are bounded at 1, each unit's pull from the output voltage is a term of its own,
+       the units' conductance is fitted from every code of each stage, and the bench prints each
+       fitted value beside the operating point's figure. VGA1's node A capacitance still fits
+       slightly negative, which is written down as open.
+     - the model bench's printed pairs (for example ``vga1_gm_ms`` beside ``vga1_gm_op_ms``); tests
+       of a synthetic stage in ``tests/test_model_fit.py``
+   * - G1
+     - At 60 crossed points the spread reached 3.6 degrees at ss with low R and C at 85 C and at ff
+       with high R and C at -40 C. At the first the reference ran about 40% above its design value,
+       so the start-up bench's 30% guard printed nothing.
+     - robustness
+     - A fifth locked corner, ss_lowrc_hot. The start-up guard judges the reference against
+       I = n VT ln(K) / R for the corner's resistor, read from a copy of the reference resistor in
+       the bench, within 20%. ``make cross-corners`` covers both ends of the supply, and
+       ``make lm-sweep`` chooses LM1 and LM2 for the smallest worst case over every crossed point.
+     - every row at ss_lowrc_hot; start-up case tests at tt and at ss_lowrc_hot in
+       ``tests/test_startup_case.py``; ``make cross-corners`` and ``make lm-sweep``, recorded in the
+       design notes
+   * - P2
+     - A 0.5 dB gain error over the band failed the landed model at every corner, and a 1.0 degree
+       phase-error row did not stop a code-blind model.
+     - row fails
+     - The gain error is held to 0.5 dB at 2.44 GHz and 1.5 dB over the band. The phase-error row
+       stays at 1.5 degrees.
+     - rows model_gain_error, model_gain_error_band and model_phase_error

@@ -1,18 +1,21 @@
 # STAGE TABLE
-# The row lists its strips from left to right, without the two end dummies. The two units of a
-# strip share their source column, so every unit has one drain column and a strip of the same
-# length. A unit with no partner of its own gate and source stands alone, and its drain
-# diffusion is drawn on (+) to the strip's length. Groups are placed common-centroid about the
-# row's centre.
+# Each unit is drawn as fingers of equal width that add up to unit um. The row lists its strips
+# from left to right, without the two end dummies. A strip holds two fingers that share their
+# source column, with a drain column on each outer side, so every finger has the same strip length
+# and the same neighbours. A unit of two fingers fills a strip alone, and a unit of one finger
+# shares its strip with a unit of the same gate. Groups are placed common-centroid about the row's
+# centre.
 set stages {
     vga1 {
         unit 6.0
+        fingers 2
         pins {g0 g1}
         count {mc 10 md 1 g0 1 g1 2}
-        row {{mc mc} {mc mc} {+ g1} {md +} {mc mc} {+ g0} {g1 +} {mc mc} {mc mc}}
+        row {mc mc mc mc g1 md mc mc g0 g1 mc mc mc mc}
     }
     vga2 {
         unit 1.2
+        fingers 1
         pins {g2 g3 g4}
         count {mc 2 md 22 g2 4 g3 8 g4 16}
         row {{md md} {md md} {md md} {md md} {md md} {g4 g4} {g4 g4} {g4 g4} {g4 g4} {g3 g3}
@@ -24,12 +27,13 @@ set stages {
 # DC CURRENTS
 # Worst DC current of each conductor over the locked corners at codes 0 and 31, in mA, from the
 # chain's operating point (make current-density). A riser is one diffusion column: a source column
-# carries its two units, a drain column one. Every width and cut count below is sized from here.
+# carries its strip's two fingers, a drain column one. Every width and cut count below is sized
+# from here.
 set currents {
     vga1 {
         a_bus 3.40 s_bus 0.75 vdump_bus 0.31 out_bus 3.15 vss_bar 3.55 ib 0.17
         transconductor_drain 0.34 transconductor_source 0.34
-        out_riser 0.31 a_riser 0.61 s_riser 0.48 vdump_riser 0.31
+        out_riser 0.16 a_riser 0.31 s_riser 0.24 vdump_riser 0.16
     }
     vga2 {
         a_bus 3.30 s_bus 1.75 vdump_bus 2.90 out_bus 1.85 vss_bar 3.50 ib 0.17
@@ -161,7 +165,7 @@ proc draw_stage {name stage} {
     set record_stream [open build/layout/$name.conductors w]
     puts $record_stream "conductor,layer,width_um,units,table_ma,mcon_box,via1_box"
 
-    set placed [lsearch -all -inline -not [concat {*}$row] +]
+    set placed [concat {*}$row]
     foreach {group number} $count {
         if {[llength [lsearch -all $placed $group]] != $number} {
             error "$name: row holds [llength [lsearch -all $placed $group]] $group units, not $number"
@@ -170,7 +174,8 @@ proc draw_stage {name stage} {
 
     # Devices, in cells of this stage only: a cell already written by an earlier gds write
     # comes out without its resistor marker (86/20) the second time.
-    device ${name}_unit nfet_01v8_lvt [list w $unit l 0.15 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
+    set finger_width [expr {$unit / $fingers}]
+    device ${name}_unit nfet_01v8_lvt [list w $finger_width l 0.15 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
     device ${name}_transconductor nfet_01v8 {w 5 l 0.15 nf 20 guard 0}
     device ${name}_replica nfet_01v8 {w 5 l 0.15 nf 1 guard 0 topc 1 botc 0}
     device ${name}_rcas res_high_po_0p69 [list w 0.69 l [dict get $cascode_rc l] guard 0]
@@ -179,52 +184,41 @@ proc draw_stage {name stage} {
     device ${name}_cpin cap_mim_m3_1 [list w [dict get $pin_rc mim] l [dict get $pin_rc mim]]
     load $name
 
-    # Offsets here are those of the generator's cells: a unit's diffusion edges and gate pad,
+    # Offsets here are those of the generator's cells: a finger's diffusion edges and gate pad,
     # the transconductor's columns (0.48 um apart) and pad rows, the resistors' end contacts.
-    set unit_top [expr {$unit / 2.0 - 0.155}]
-    set unit_bottom [expr {-$unit / 2.0 - 0.155}]
+    set unit_top [expr {$finger_width / 2.0 - 0.155}]
+    set unit_bottom [expr {-$finger_width / 2.0 - 0.155}]
 
     # Row of strips
-    # The shared column takes the source of the strip's first unit, and LVS judges the rest.
-    # Strips are a diffusion gap apart, and their ends are drains (out or vdump) except where a
-    # lone unit's source faces another source, so out never faces A or S across a gap. The
-    # first dummy sits 2.8 um in, which puts the outline's corner at the origin.
-    set fingers [list [list 2.8 vss vss vss]]
+    # Every strip is drawn drain, gate, source, gate, drain. The shared column takes the source of
+    # the strip's first unit, and LVS judges the rest. Strips are a diffusion gap apart, so every
+    # drain faces another strip's drain or an end dummy. The first dummy sits 2.8 um in, which puts
+    # the outline's corner at the origin.
+    set row_fingers [list [list 2.8 vss vss vss]]
     set strips {}
-    set extensions {}
     set x 2.8
     foreach strip $row {
-        set groups [lsearch -all -inline -not $strip +]
-        lassign [unit_nets [lindex $groups 0]] gate source
-        foreach group $groups {
+        set tokens [concat {*}[lmap group $strip {lrepeat $fingers $group}]]
+        if {[llength $tokens] != 2} {
+            error "$name: strip {$strip} holds [llength $tokens] fingers, not 2"
+        }
+        lassign [unit_nets [lindex $tokens 0]] gate source
+        foreach group $tokens {
             if {[lindex [unit_nets $group] 0] ne $gate} {
                 error "$name: strip {$strip} mixes gates"
             }
         }
         set x [expr {$x + $split_pitch}]
-        set run {}
-        foreach token $strip side {left right} {
-            if {$token eq "+"} {
-                lappend extensions [expr {$side eq "left" ? $x - 0.365 : $x - 0.2}] [expr {$side eq "left" ? $x + 0.2 : $x + 0.365}]
-            } else {
-                set drain [lindex [unit_nets $token] 2]
-                set partner [lindex $strip [expr {$side eq "left"}]]
-                if {($side eq "left") == ($partner ne "+")} {
-                    lappend fingers [list $x $gate $drain $source]
-                } else {
-                    lappend fingers [list $x $gate $source $drain]
-                }
-                lappend run $x
-            }
-            set x [expr {$x + $shared_pitch}]
-        }
-        set x [expr {$x - $shared_pitch}]
-        lappend strips [list [lindex $run 0] [lindex $run end] $gate]
+        lassign $tokens left right
+        lappend row_fingers [list $x $gate [lindex [unit_nets $left] 2] $source]
+        lappend row_fingers [list [expr {$x + $shared_pitch}] $gate $source [lindex [unit_nets $right] 2]]
+        lappend strips [list $x [expr {$x + $shared_pitch}] $gate]
+        set x [expr {$x + $shared_pitch}]
     }
     set x [expr {$x + $split_pitch}]
-    lappend fingers [list $x vss vss vss]
-    set row_left [lindex $fingers 0 0]
-    set row_right [lindex $fingers end 0]
+    lappend row_fingers [list $x vss vss vss]
+    set row_left [lindex $row_fingers 0 0]
+    set row_right [lindex $row_fingers end 0]
 
     # Sizes from the current table
     set widths {}
@@ -276,17 +270,14 @@ proc draw_stage {name stage} {
     set edge [expr {$ring_left - 0.3}]
 
     # UNIT ROW
-    foreach finger $fingers {
+    foreach finger $row_fingers {
         place ${name}_unit [lindex $finger 0] $row_y
     }
-    foreach {x1 x2} $extensions {
-        paint_rect ndiffusion $x1 [expr {$row_y + $unit_bottom}] $x2 [expr {$row_y + $unit_top}]
-    }
 
-    # Diffusion columns: net and the units whose current each one carries
+    # Diffusion columns: net and the fingers whose current each one carries
     set columns {}
     set loads {}
-    foreach finger [lrange $fingers 1 end-1] {
+    foreach finger [lrange $row_fingers 1 end-1] {
         lassign $finger x gate left right
         foreach side {-1 1} net [list $left $right] {
             set column [format %.3f [expr {$x + $side * 0.22}]]
@@ -376,9 +367,12 @@ proc draw_stage {name stage} {
     set tap_x [expr {$row_right + 0.77}]
     set tap_y [expr {$row_y + ($unit_top + $unit_bottom) / 2.0}]
     box values ${tap_x}um ${tap_y}um ${tap_x}um ${tap_y}um
-    sky130::draw_contact 0 [expr {$unit - 0.4}] 0.06 0.08 0.17 psd psc li vert
-    via mcon [expr {$tap_x - 0.085}] [expr {$tap_y - $unit / 2.0 + 0.2}] [expr {$tap_x + 0.085}] [expr {$tap_y + $unit / 2.0 - 0.2}]
-    paint_rect m1 $row_right [expr {$tap_y - $unit / 2.0 + 0.14}] [expr {$tap_x + 0.115}] [expr {$tap_y + $unit / 2.0 - 0.14}]
+    # The contact's length is taken from a whole number of 0.34 um cut pitches, so that its end
+    # cuts keep 0.12 um of tap beyond them (licon.7)
+    set tap_cuts [expr {int(($finger_width - 0.52) / 0.34 + 1e-6)}]
+    sky130::draw_contact 0 [expr {0.34 * $tap_cuts + 0.12}] 0.06 0.08 0.17 psd psc li vert
+    via mcon [expr {$tap_x - 0.085}] [expr {$tap_y - $finger_width / 2.0 + 0.2}] [expr {$tap_x + 0.085}] [expr {$tap_y + $finger_width / 2.0 - 0.2}]
+    paint_rect m1 $row_right [expr {$tap_y - $finger_width / 2.0 + 0.14}] [expr {$tap_x + 0.115}] [expr {$tap_y + $finger_width / 2.0 - 0.14}]
 
     # TRANSCONDUCTOR AND REPLICA
     place ${name}_transconductor $mt_x $mt_y

@@ -148,3 +148,14 @@ def test_lef_without_a_limit_fails(tmp_path):
     (tmp_path / "tech.lef").write_text(LEF.replace("DCCURRENTDENSITY AVERAGE 0.29 ; # mA per via\n", ""))
     with pytest.raises(SystemExit, match="no average DC limit for via"):
         current_density.lef_limits(tmp_path / "tech.lef")
+
+
+def test_switch_riser_takes_one_finger_of_a_two_finger_unit(tmp_path, capsys):
+    # a switch unit of two fingers at 0.30 mA: its riser of two fingers carries 0.30 mA, not 0.60 mA
+    devices = dict(DEVICES, mc=(10, 1.0, 1.0), mg0_0=(2, 0.0, 0.30))
+    write_layout(tmp_path / "layout")
+    write_currents(tmp_path / "currents", devices=devices)
+    status, out = run(tmp_path, capsys)
+    assert status == 0, out
+    riser = next(line for line in out.splitlines() if line.startswith("vga1  out_riser") and " via1 " in line)
+    assert "0.300" in riser and "0.150" in riser

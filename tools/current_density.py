@@ -65,7 +65,7 @@ def conductor_current(kind, units, devices, fingers, cell):
     switches = [name for name in devices if name.startswith("mg")]
     if not switches:
         raise KeyError(f"{cell} switch units")
-    switch_unit = max(devices[name] for name in switches)
+    switch_unit = max(per_finger(name) for name in switches)
     sums = {
         "a_bus": lambda: get("mt"),
         "s_bus": lambda: sum(devices[name] for name in switches),

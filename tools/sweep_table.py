@@ -15,7 +15,7 @@ from datasheet_tables import read_values_file  # noqa: E402
 # Fine grid about the coarse grid's best pair, in nH. LM1 moves the worst case by about 0.1 deg over
 # 0.6 to 1.4 nH, so the fine grid keeps the coarse grid's LM1 and refines LM2 alone.
 FINE_LM1_STEPS = (0.0,)
-FINE_LM2_STEPS = (-0.075, -0.05, -0.025, 0.025, 0.05, 0.075)
+FINE_LM2_STEPS = (-0.1, -0.075, -0.05, -0.025, 0.025, 0.05, 0.075, 0.1)
 SETTING = re.compile(r"^(\w+)=(\S+)$")
 
 

@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} -60 -80 0 0 {name=l7 sig_type=std_logic lab=a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=Mc
 L=0.15
 W=60
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 20 -210 0 1 {name=l11 sig_type=std_logic lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -160 0 0 {name=Md
 L=0.15
 W=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 680 -90 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -160 0 0 {name=Mg0_0
 L=0.15
 W=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 680 -350 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -420 0 0 {name=Mg1_0
 L=0.15
 W=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 890 -420 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -420 0 0 {name=Mg1_1
 L=0.15
 W=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -79,9 +79,9 @@ notes in `doc/design_notes.md`.
 
 ## Running it
 
-The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF, the sky130A PDK under
-`$PDK_ROOT` and `signoff`, the project's sign-off command. Python 3 with numpy, scikit-rf, pytest and matplotlib is installed by
-both commands below.
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module), OpenVAF, the
+sky130A PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command. Python 3 with numpy,
+scikit-rf, pytest and matplotlib is installed by both commands below.
 
 Run the main benches at the typical corner, with both cores drawn and extracted and the model
 compiled:
@@ -102,14 +102,37 @@ project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Th
 `signoff run --release` on every configuration, ended in `SIGNOFF PASS` on all three, with nothing
 in `signoff/pending`.
 
-Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils at every
-corner, crossed ones too), `make cross-corners` (sp at each FET corner crossed with the other R and C
-corners), `make tank-match` (stage benches against the chain), `make pins-ideal` (pin driver against
+Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils at the
+locked corners and every crossed point), `make cross-corners` (sp at every FET corner crossed with
+every R and C corner, both ends of temperature and both ends of the supply), `make current-density`
+(each bus, riser and via of the drawn cores against the kit's current limits; it stops on any
+conductor over its limit), `make stress` (the stage benches with the units' drawn sa and sb set by
+hand), `make rc` (the stage benches on cores extracted with wire resistance, one net shorted at a
+time), `make model-cards` (the model's parameter cards from the model bench's runs), `make tank-match` (stage benches against the chain), `make pins-ideal` (pin driver against
 ideal pins), `make pin-level` (every pin 20 mV above and below VDD), `make design-run` (interstage
 voltages and VGA input capacitance), `make linearity` (input P1dB, HD2 and HD3 at codes 0, 15 and
 31), `make touchstone` (one Touchstone file per code in `build/touchstone`), `make plots` (datasheet
 plots and core pictures) and `make tables` (the datasheet's generated tables). Their recorded
 results are in `doc/design_notes.md` and the datasheet.
+
+## Using the model
+
+`make model` compiles `model/aquastep.va` into `build/model/aquastep.osdi`. Each locked corner has a
+fitted card in `model/` (`aquastep_tt.spice` and so on), written by `make model-cards` from the model
+bench's runs; its first lines name the run that made it. The model's ports are AC-coupled, it draws
+the IP's supply current for its corner from VDD, and the gain pins take the IP's levels. One element
+at the typical corner:
+
+```spice
+.include model/aquastep_tt.spice
+N1 rfin1 rfout1 g4 g3 g2 g1 g0 vdd vss aquastep_tt
+.control
+pre_osdi build/model/aquastep.osdi
+.endc
+```
+
+The model holds the small-signal gain and phase of each code from 2.0 to 2.9 GHz and the ports'
+match. It has no noise, compression or power-down yet.
 
 ## Layout of the project
 

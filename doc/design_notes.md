@@ -730,3 +730,189 @@ VGA2's spread moved once its source columns took metal1 (before that step it rea
 0.587, 0.754 and 3.435 deg), because the metal1 adds capacitance at S and A beside the out columns
 and so moves the null that LM2 was chosen for. LM2 has not been swept again on these cores. In the
 RC view, VGA2 reads 0.99, 1.44, 1.37, 0.49 and 3.06 deg at the same five corners.
+
+### Drawn cores: every VGA1 unit in a strip of its own
+This note supersedes "Drawn cores: partner fingers refused by LVS".
+- Seen: in VGA1's row both G1 units, G0 and Md had no partner, so no gate finger stood beside their
+  drain, while the Mc units sat in two-unit strips. Every finger of the row therefore did not share
+  one diffusion context, although sa and sb were equal.
+- Cause: a 6 um unit was one finger, and a strip pairs two fingers of one gate and source. With a
+  single G0 and a single Md there is no second unit to pair them with, and a dummy partner cannot be
+  drawn, for the reasons given in the superseded note.
+- Fix: every VGA1 unit keeps W = 6 um, L = 0.15 um lvt, and is drawn as its own strip of two 3 um
+  fingers sharing its source, with its drains outside (drain, gate, source, gate, drain). The 14
+  strips are a diffusion gap apart, so every finger has a gate on its source side and faces another
+  strip's drain or an end dummy on its drain side. The order is unchanged (Mc 4, G1, Md, Mc 2, G0,
+  G1, Mc 4), and Mc and G1 stay centred on the row. In the schematic Mc becomes W = 60, nf = 20 and
+  Md, Mg0_0, Mg1_0 and Mg1_1 become W = 6, nf = 2. The row is 21.3 um long instead of 14.1 um and
+  the core 85.89 by 49.57 um instead of 52.80 um. The right tap's contact length is now taken from
+  a whole number of cut pitches, because the 2.6 um contact of a 3 um finger broke licon.7.
+  VGA2's extracted netlist and GDS come out the same as before.
+
+Runs of 2026-12-20 on the final layout:
+- `signoff run signoff/vga1.toml` and `signoff run signoff/vga2.toml` end in SIGNOFF PASS, and both
+  of VGA2's planted faults are caught by LVS.
+- `make stress` measures sa = 0.29 um and sb = 0.73 um on all 28 unit fingers of VGA1 and all 52 of
+  VGA2. At tt the stress model moves VGA1's gain by -0.042 dB and each fine step by +0.1% to +0.2%.
+- `make current-density` finds every conductor within its limit. The VGA1 risers of the current
+  table now carry one unit's two fingers on a source column and one finger on a drain column.
+
+| VGA1 stage spread (deg) | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| one-finger units (stage spread note) | 0.644 | 0.627 | 0.460 | 0.588 | 0.982 |
+| two-finger strips | 0.630 | 0.618 | 0.459 | 0.568 | 0.989 |
+
+| sp bench, `signoff sim ... sp --samples 0` | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| gain, before (dB) | 20.200 | 14.416 | 13.739 | 27.400 | 21.157 |
+| gain, after (dB) | 20.194 | 14.457 | 13.738 | 27.263 | 21.134 |
+| smallest step, before (dB) | 0.1114 | 0.1045 | 0.0986 | 0.1282 | 0.1040 |
+| smallest step, after (dB) | 0.1112 | 0.1051 | 0.0991 | 0.1267 | 0.1048 |
+| phase spread, before (deg) | 2.730 | 2.960 | 3.174 | 2.276 | 2.806 |
+| phase spread, after (deg) | 2.706 | 2.943 | 3.167 | 2.278 | 2.818 |
+
+S11 and S22 move by 0.003 dB or less. The smallest step with pin skew reads 0.1092 dB at ss_cold,
+against 0.1085 dB before. The phase_spread_stretch row is still missed at ss_cold (3.167 deg against
+at most 3), as it was before the change.
+
+Open: Md and G0 are single units and stay 1.5 strips either side of the centre, so a linear gradient
+still acts on them. The current-density check counts each VGA1 switch instance's whole current on
+one finger, so it overstates the switch risers by a factor of two (0.471 mA on an S column that
+carries 0.236 mA). The schematic's ad and as formulas assume sources outside, while the strips put
+the drains outside; only the schematic-level runs see that difference.
+
+### LM sweep on the final cores (`make lm-sweep`, both supply ends)
+`make lm-sweep JOBS=2` of 2026-12-20, on the cores of the final `layout/vga.tcl` (VGA1 in two-finger
+strips, metal1 on VGA2's source columns). The uncompensated bench with LM1 and LM2 set ran at the five
+locked corners and the 56 crossed points of `benches/cross_corners.toml`, 61 corners in all. A coarse
+grid came first, then LM2 in 25 pH steps about the coarse grid's best pair. Worst phase spread over
+the 61 corners:
+
+| LM1 (nH) | LM2 (nH) | Worst (deg) | Where |
+|---|---|---|---|
+| 0.6 | 0.5 | 3.797 | ss, low R and C, 85 C, 1.9 V |
+| 0.6 | 0.7 | 4.346 | ff, high R and C, -40 C, 1.9 V |
+| 0.6 | 0.9 | 5.486 | ff, high R and C, -40 C, 1.9 V |
+| 0.6 | 1.1 | 6.621 | ff, high R and C, -40 C, 1.9 V |
+| 1.0 | 0.5 | 3.768 | ss, low R and C, 85 C, 1.9 V |
+| 1.0 | 0.7 | 4.273 | ff, high R and C, -40 C, 1.9 V |
+| 1.0 | 0.9 | 5.413 | ff, high R and C, -40 C, 1.9 V |
+| 1.0 | 1.1 | 6.548 | ff, high R and C, -40 C, 1.9 V |
+| 1.4 | 0.4 | 4.075 | ss, low R and C, 85 C, 1.9 V |
+| 1.4 | 0.45 | 3.908 | ss, low R and C, 85 C, 1.9 V |
+| 1.4 | 0.5 | 3.741 | ss, low R and C, 85 C, 1.9 V |
+| 1.4 | 0.525 | 3.657 | ss, low R and C, 85 C, 1.9 V |
+| 1.4 | 0.55 | 3.573 | ss, low R and C, 85 C, 1.9 V |
+| 1.4 | 0.575 | 3.526 | ff, high R and C, -40 C, 1.9 V |
+| 1.4 | 0.6 | 3.669 | ff, high R and C, -40 C, 1.9 V |
+| 1.4 | 0.7 | 4.241 | ff, high R and C, -40 C, 1.9 V |
+| 1.4 | 0.9 | 5.381 | ff, high R and C, -40 C, 1.9 V |
+| 1.4 | 1.1 | 6.515 | ff, high R and C, -40 C, 1.9 V |
+
+The 0.425, 0.475 nH lines are left out; they lie on the same straight run as their neighbours. We
+chose LM1 = 1.4 nH and LM2 = 0.575 nH, set in `spice/lm.spice`, with a worst case of 3.53 deg.
+
+- The two ends of the null are the same two crossed points as on the first drawing, both at 1.9 V:
+  ss FETs with low R and C at 85 C want a larger LM2, ff FETs with high R and C at -40 C a smaller
+  one. The 1.9 V end is worse than 1.7 V at both, by 0.12 and 0.24 deg.
+- The redrawn cores moved the null down, from 0.75 nH to 0.575 nH. At the old pair (1.0 and
+  0.75 nH) the worst case on these cores would lie between the 0.7 and 0.9 nH lines, near 4.6 deg.
+- LM1 lowers the worst case by about 0.03 deg for each 0.4 nH, so it matters little. We took the
+  largest value of the grid because the rule is the smallest worst case, and kept it there rather
+  than extend the grid.
+- At the chosen pair the locked corners read 2.06 (tt), 2.58 (ss_hot), 2.52 (ss_cold), 1.31
+  (ff_cold) and 3.36 deg (ss_lowrc_hot). The 3 degree stretch is therefore missed at ss_lowrc_hot
+  and at six crossed points. LM2 = 0.7 nH would hold every locked corner under 3 deg (2.98 deg at
+  ss_lowrc_hot) but leave 4.27 deg at the ff crossed point, so the stretch is not met by LM alone.
+- The sweep took 36 minutes with 2 jobs (20 minutes for the 732 coarse runs, 14 for the 488 fine
+  ones). With the target's 4 jobs it should take about 18 minutes on an idle machine. That was not
+  run.
+
+### Every bench at ss_lowrc_hot
+`signoff sim signoff/aquastep.toml` with sp, stab, noise, loop, tran and startup at ss_lowrc_hot
+(`--samples 0`), and `signoff sim` of the stage bench in `signoff/vga1.toml` and `signoff/vga2.toml`,
+on 2026-12-20 on the final cores with LM1 = 1.4 nH and LM2 = 0.575 nH. The model bench was not run
+here, and power and the 32-code transient are rows at tt alone.
+
+| Row | Limit | ss_lowrc_hot |
+|---|---|---|
+| gain_max | at least 10 dB | 21.13 dB |
+| gain_range | at least 12 dB | 18.48 dB |
+| gain_step | at least 0.01 dB | 0.106 dB |
+| gain_step_pin_skew | at least 0.01 dB | 0.112 dB |
+| phase_spread | at most 6 deg | 3.36 deg |
+| phase_spread_stretch | at most 3 deg | 3.36 deg, missed |
+| s11 | at most -10 dB | -17.6 dB |
+| s22 | at most -10 dB | -18.2 dB |
+| noise_figure | at most 5.5 dB | 3.11 dB |
+| rollet_k | above 1 | 1569 |
+| rollet_delta | below 1 | 0.846 |
+| reference_loop | at most 0.9 | 0.515 |
+| startup, 1 us and 100 us ramps | at most 5 us | 0 us (reference at 0.995 of its equation) |
+| function | at least 10 dB | 21.16 dB |
+| stage_phase_spread, VGA1 | at most 6 deg | 0.96 deg |
+| stage_phase_spread, VGA2 | at most 6 deg | 2.82 deg |
+
+The IP draws 16.7 mA at its operating point there, 25% above the 13.3 mA budget and inside the
+supply guard's window. Every row holds except the stretch, which is printed only. Before the cores
+were redrawn and LM changed, the same benches gave the same picture (3.57 deg of spread, 3.11 dB of
+noise figure, 21.19 dB of transient gain, 3.37 deg on VGA2's stage bench), apart from start-up,
+which printed nothing until the guard followed the resistor.
+
+### Crossed corners at both supply ends (`make cross-corners`)
+`benches/cross_corners.toml` now holds every FET corner (tt, ss, ff, sf and fs) with every R and C
+corner, at -40 and 85 C and at 1.7 and 1.9 V, less the four points that are locked corners already.
+With the five locked corners that makes 61 corners. `make cross-corners JOBS=2` of 2026-12-20, on
+the final cores with LM1 = 1.4 nH and LM2 = 0.575 nH, prints the whole table with each corner's FET
+corner, R and C, temperature and supply. The worst of each row:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| gain_max | at least 10 dB | 13.67 dB | fs, high R and C, 85 C, 1.7 V |
+| gain_range | at least 12 dB | 18.12 dB | ss, high R and C, -40 C, 1.9 V |
+| gain_step | at least 0.01 dB | 0.097 dB | ss, low R and C, -40 C, 1.9 V |
+| gain_step_pin_skew | at least 0.01 dB | 0.105 dB | ss, low R and C, -40 C, 1.9 V |
+| phase_spread | at most 6 deg | 3.53 deg | ff, high R and C, -40 C, 1.9 V |
+| s11 | at most -10 dB | -15.2 dB | ff_cold |
+| s22 | at most -10 dB | -14.3 dB | ss_hot |
+
+Every row of the specification holds at all 61 corners. The 3 degree stretch is missed at seven:
+
+| Corner | FET | R and C | Temp (C) | VDD (V) | Spread (deg) |
+|---|---|---|---|---|---|
+| ff_rchigh_cold_1v9 | ff | high | -40 | 1.9 | 3.53 |
+| ss_rclow_hot_1v9 | ss | low | 85 | 1.9 | 3.49 |
+| ss_lowrc_hot | ss | low | 85 | 1.7 | 3.36 |
+| ff_rchigh_cold_1v7 | ff | high | -40 | 1.7 | 3.29 |
+| ff_rchigh_hot_1v9 | ff | high | 85 | 1.9 | 3.21 |
+| ff_rchigh_hot_1v7 | ff | high | 85 | 1.7 | 3.08 |
+| sf_rchigh_cold_1v9 | sf | high | -40 | 1.9 | 3.07 |
+
+The higher supply widens the spread at both ends of the null by 0.1 to 0.25 deg. sf and fs lie
+inside the ss and ff points, because the switches and the cascodes are NMOS.
+
+### Each block alone at the crossed corners
+The shortest bench of each block ran once at the same 61 corners on 2026-12-20, on the final cores
+with the new LM values. The stage benches ran from a configuration kept in build/ that includes
+`signoff/vga1.toml` or `signoff/vga2.toml` and the corners of `benches/cross_corners.toml`; it is
+not part of the project.
+
+| Block | Bench | Result over the 61 corners |
+|---|---|---|
+| IP | sp | every row holds (table above) |
+| reference | startup, both ramps | every run prints, settle_us at most 0.0025 us, reference at 0.945 to 1.129 of its equation |
+| VGA1 | stage | stage_phase_spread 0.22 to 1.00 deg, smallest step 0.100 dB |
+| VGA2 | stage | stage_phase_spread 0.49 to 2.82 deg, smallest step 0.601 dB |
+
+No block stops working at any corner. The supply guards come close at one corner, ff with low R and
+C at 85 C and 1.9 V: the IP draws 19.20 mA against the 19.95 mA top of its window (1.5 times
+13.3 mA), and VGA1's stage bench 14.59 mA against 14.70 mA. A little more current there would make
+those benches print no figure. We leave the windows as they are and record the margin here.
+
+### Mixed FET corners in the crossed run
+This corrects the last paragraph of "Crossed corners at both supply ends". The sf and fs points do
+lie between the ss and ff ones, but they follow the PMOS corner more than the NMOS one, so the NMOS
+switches are not the reason. At high R and C, -40 C and 1.9 V the spread reads 3.53 deg (ff),
+3.07 (sf), 2.85 (tt), 2.64 (fs) and 2.59 deg (ss). At low R and C, 85 C and 1.9 V it reads 3.49 deg
+(ss), 2.84 (fs), 2.65 (tt), 2.45 (sf) and 1.47 deg (ff). The reference's PMOS mirrors set every
+stage's current, which may explain it; this was not followed further.
