@@ -32,10 +32,10 @@ plan that answered it added P2. Those cases are in the third table.
        phase spread all fail.
      - row fails
      - LM is a small series coil between S and A, chosen per stage at 2.44 GHz with the real
-       neighbours and the full coil model. The design values are LM1 = 1.0 nH and LM2 = 0.75 nH,
-       chosen on the extracted cores over every corner. The width law and the carry rule are
+       neighbours and the full coil model. The design values are LM1 = 1.4 nH and LM2 = 0.575 nH,
+       chosen on the repaired extracted cores over the five locked corners and 56 crossed points. The width law and the carry rule are
        judged on S21 at 2.44 GHz, not on DC fractions.
-     - ``make lm-sweep`` (phase spread of each LM pair at all 16 corners); rows gain_step,
+     - ``make lm-sweep`` (phase spread of each LM pair at all 61 corners); rows gain_step,
        phase_spread, function_codes
    * - R2
      - Pins that drive the switch gates directly leave the G4 gate pole near 3 GHz behind a 1 kohm
@@ -93,7 +93,8 @@ plan that answered it added P2. Those cases are in the third table.
      - hides a failure
      - Every .sp, .ac and .noise script reads the IP's supply current at its own operating point
        and prints no figure outside 6.65 to 19.95 mA. The start-up script prints settle_us only
-       when the final reference current lies within 30% of 100 uA and has been seen to settle.
+       when the final reference current lies within 20% of the current that the reference's own
+       equation gives for the corner's resistor (G1), and has been seen to settle.
      - tests with a zero supply current and with flat start-up traces, which must print nothing;
        the case deck ``tests/cases/startup_case.sp`` run with the start-up device removed, on
        which the start-up bench must print no figure (``tests/test_startup_case.py``)
@@ -168,8 +169,8 @@ plan that answered it added P2. Those cases are in the third table.
      - hides a failure
      - lm1 and lm2 are set once, in ``spice/lm.spice``, which the level above and both stage benches
        include, and the model bench reads them from the same file. The uncompensated bench sets
-       them again after it. The LM values chosen on the extracted cores (LM1 1.0 nH, LM2 0.75 nH)
-       reached every row through that one file.
+       them again after it. The LM values chosen on the extracted cores (LM1 1.4 nH, LM2 0.575 nH
+       on the cores repaired for L1 to L3) reached every row through that one file.
      - rows phase_spread and stage_phase_spread (both move with ``spice/lm.spice``); faults
        coil_x10_ip and coil_x10_model, which patch that file
    * - R13
@@ -214,21 +215,22 @@ plan that answered it added P2. Those cases are in the third table.
      - The locked corners pair each FET corner with one R and C corner, which is the worst for gain
        but not always for phase.
      - robustness
-     - ``make cross-corners`` runs sp at every FET corner crossed with the other R and C corners, at
-       -40 and 85 C. Every row holds there on the extracted cores; the worst spread is 3.61 degrees
-       at ff with high R and C at -40 C. The 3 degree stretch is missed in three crossed cases,
-       written down in ``doc/design_notes.md``. LM was chosen for the smallest worst case over all
-       16 corners.
+     - ``make cross-corners`` runs sp at every FET corner (sf and fs too) crossed with every R and C
+       corner, at -40 and 85 C and at 1.7 and 1.9 V, 56 points beside the five locked corners.
+       Every row holds there on the repaired extracted cores; the worst spread is 3.53 degrees at ff
+       with high R and C at -40 C and 1.9 V. The 3 degree stretch is missed at seven of the 61
+       corners, ss_lowrc_hot among them, written down in ``doc/design_notes.md``. LM was chosen for
+       the smallest worst case over all 61.
      - ``make cross-corners``; ``make lm-sweep``
    * - F4
      - The reference resistor is 0.6 squares of res_high_po at a width outside the kit's standard
-       set, and the reference is already 29% low at ss_cold against a 30% guard.
+       set, and the reference was already 29% low at ss_cold against the first cut's 30% guard.
      - margin
      - IREF is not drawn yet. When it is, the resistor becomes several squares of a standard width,
        checked at ss_cold.
-     - row startup at every corner, ss_cold included, which prints no figure when the reference
-       ends more than 30% from its design value; the resistor change itself is not built, and
-       comes with the drawn reference
+     - row startup at every corner, ss_cold included, which now prints no figure when the reference
+       ends more than 20% from the current its equation gives for the corner's resistor (G1); the
+       resistor change itself is not built, and comes with the drawn reference
    * - F5
      - Rollet K is computed by hand and no Touchstone file is written.
      - ecosystem

@@ -200,6 +200,9 @@ with their extracted netlists (capacitance only) in place of the schematics.
   followed further.
 
 ### LM sweep on the extracted cores (`make lm-sweep`)
+This sweep chose the coils of the first drawing. The cores repaired for silicon moved the null, and
+the sweep that chose today's values is in "LM sweep on the final cores".
+
 The uncompensated bench with LM1 and LM2 set, at all 16 corners of `benches/cross_corners.toml`
 (the four locked corners and twelve crossed ones), worst phase spread in degrees:
 
@@ -269,7 +272,6 @@ within 3.8%. That miss is the supply coupling described under the bench notes ab
 The start-up case test now writes the kit's ngspice init into its run folder. With it the intact
 reference ends at 100.97 uA (100.65 uA without) and settles at once in both, and the case without
 the start-up device ends at 0 uA with no figure printed, as before.
-
 
 ## Verilog-A model
 
@@ -384,36 +386,6 @@ Run on 2026-12-20. It wrote `build/touchstone/aquastep_code00.s2p` to `aquastep_
 10 GHz. `meas/stab.py` now takes K from scikit-rf's own stability. On the same stab run the hand
 formula and scikit-rf gave the same figures to every printed digit: K at least 1271.490216 (code 31,
 2.29 GHz) and abs(delta) at most 0.808889.
-
-### Start-up guard blind at ss_lowrc_hot
-- Seen: `signoff sim signoff/aquastep.toml sp startup --corner ss_lowrc_hot --samples 0` of
-  2026-12-20 printed no start-up figure. The reference ended at 136.49 uA, 36% above the 100 uA
-  design value, outside the guard's 30% window.
-- Cause: the core runs near weak inversion, so its current goes as T/R. The low resistor corner at
-  85 C lifts it well past any fixed window around the tt value, although the reference is healthy.
-- Fix: the start-up deck carries a copy of the reference resistor (res_high_po, W 1 um, L 0.6 um) fed
-  100 uA, and writes its voltage, its current and the circuit temperature. `meas/startup.py` takes R
-  from them and expects I = n VT ln(K) / R with K = 4 and n = 1.6 (the tt run reads 1.62). The
-  window is now 20% of that expected current. A test checks that the copy keeps the schematic's
-  device and geometry.
-
-The ratio of the final reference current to the expected one, from `signoff sim
-benches/cross_corners.toml startup` over the 61 corners of `make cross-corners`, both ramps, on
-2026-12-20 (the two ramps gave the same ratio at every corner):
-
-| Corner | R read (ohm) | Reference (uA) | Actual over expected |
-|---|---|---|---|
-| tt | 574.6 | 100.97 | 1.011 |
-| ss_hot | 653.9 | 99.48 | 0.950 |
-| ss_cold | 634.7 | 72.13 | 1.027 |
-| ff_cold | 494.9 | 101.17 | 1.123 |
-| ss_lowrc_hot | 499.3 | 136.49 | 0.995 |
-
-Over all 61 corners the ratio lies between 0.945 (sf, high R and C, 85 C, 1.7 V) and 1.129 (fs, low
-R and C, -40 C, 1.9 V). It rises with the supply by about 4% from 1.7 to 1.9 V and falls with
-temperature, because the core leaves weak inversion as VT shrinks. A 20% window keeps 7 points of
-margin at the worst corner, and a 15% window would keep only 2, so we stopped at 20%. Every one of
-the 122 runs printed settle_us, the largest being 0.0025 us at ss_cold with the 1 us ramp.
 
 ## Verilog-A model with its input match and buffer as elements
 
@@ -550,50 +522,12 @@ Open points of the second model:
   not bounded, since bounding it moves the gain by the same amount.
 - The model has no noise, compression, power-down or low-gain mode yet.
 
-### Drawn cores: partner fingers refused by LVS
-- Seen: in the first two-finger row, a unit with no partner of its own group shared its source with
-  a dummy finger whose diffusions were both on that source and whose gate pad was bridged to the
-  unit's. `signoff run signoff/vga1.toml` (2026-12-20) failed LVS with "nfet_01v8_lvt: 7 in the
-  layout, 4 in the schematic", the dummies' gates sitting on cas, g0i and g1i.
-- Cause: LVS drops a dummy only when all its terminals are on one net. The dummy's gate cannot go to
-  vss instead, because at the 0.44 um shared pitch a separate gate's end cap lies 0.20 um from the
-  unit's gate pad (poly spacing 0.21 um), and the schematic does not list dummies.
-- Fix: VGA2 pairs every unit with one of the same gate and source, its two Mc units with two Md
-  units in the two centre strips. In VGA1 both G1 units, G0 and Md stand alone, each with its drain
-  diffusion drawn on to the strip's length, so their sa and sb equal every other unit's (0.29 and
-  0.73 um, measured on the GDS by `make stress`). Not met: these four units have no gate finger beside
-  their drain, so their poly context still differs from that of the paired units.
+## Drawn cores fit for silicon
 
-### Drawn cores: layout rules met while sizing the conductors
-- Seen: DRC of the sized cores (`signoff run`, 2026-12-20) failed met1.2 where a VGA1 source riser
-  passed a vdump via, LU.2 at the far end of VGA1's row, and met2.3b and m2.3ab at the
-  transconductor's new source plate.
-- Cause: a 0.27 um riser passed a via1 whose metal1 is 0.36 um wide at the 0.44 um pitch. VGA1's row
-  grew by four strips, so its right end lay more than 15 um from the ring. Metal2 wider than 3 um
-  needs 0.28 um to other metal2, and the plate lay 0.21 um from the input strap.
-- Fix: a bus via keeps its metal1 to the cut's width and takes the wider enclosure at its ends. A
-  p-tap beside the right dummy is tied to the dummy's plate. The plate covers the inner source
-  columns, and the two end columns keep straps of their own.
-
-### Drawn cores: the planted layout fault stopped building
-- Seen: `signoff run signoff/vga2.toml` (2026-12-20) reported that the build of
-  vga_dump_source_on_s failed, which is no catch, because the layout script refused strip {md mc}.
-- Cause: the script refused a strip whose two units have different sources, and the patch moves
-  Md's source to S while VGA2's centre strips pair Md with Mc.
-- Fix: the script checks only that a strip's units share a gate, which the bridged pads need, and
-  the shared column takes the source of the strip's first unit. LVS judges the nets and catches the
-  patch again. The patch itself is unchanged.
-
-### Drawn cores: li on VGA2's source columns
-- Seen: in the RC design run (`make rc`, 2026-12-20), VGA2's stage at tt read 5.80 dB and a spread
-  of 2.83 deg, against 6.89 dB and 1.01 deg on the capacitance-only view. Shorting the wire
-  resistance of S alone gave back 0.74 dB, and of vss 0.57 dB.
-- Cause: the 1.2 um units had li alone on their sources, with one mcon below the strip, which puts
-  tens of ohms in series with every switch's source. S is the switches' common-gate input, so the
-  resistance changes the switch branch's conductance and moves the compensation null.
-- Fix: every source column keeps metal1 up the whole strip with mcons along it, as VGA1's did. The
-  RC view then reads 6.23 dB and 0.99 deg at tt. The metal1 moves VGA2's capacitance-only spread at
-  the corners (see the stage-spread note below), so LM2 must be swept again on these cores.
+The cores were reworked so that they survive their currents and their substrate: every bus, riser
+and via sized from a table of DC currents against the kit's limits, a continuous tap ring with a
+metal return from every MIM bottom plate, and every unit in a two-finger strip of the same diffusion
+context. The notes below were run on 2026-12-20 on the reworked cores.
 
 ### Current density of the drawn cores (`make current-density`, 2026-12-20)
 The layout script sizes every bus, riser and via from its table of DC currents with 20% of headroom,
@@ -636,6 +570,101 @@ cross li, at the worst corner of the run above:
 - the transconductor and the replica carry their currents on the generator's li under metal1 that
   covers each finger, with mcons along its whole width.
 The tap ring, the dummies and the gate lines carry no DC current.
+
+### Drawn cores: layout rules met while sizing the conductors
+- Seen: DRC of the sized cores (`signoff run`, 2026-12-20) failed met1.2 where a VGA1 source riser
+  passed a vdump via, LU.2 at the far end of VGA1's row, and met2.3b and m2.3ab at the
+  transconductor's new source plate.
+- Cause: a 0.27 um riser passed a via1 whose metal1 is 0.36 um wide at the 0.44 um pitch. VGA1's row
+  grew by four strips, so its right end lay more than 15 um from the ring. Metal2 wider than 3 um
+  needs 0.28 um to other metal2, and the plate lay 0.21 um from the input strap.
+- Fix: a bus via keeps its metal1 to the cut's width and takes the wider enclosure at its ends. A
+  p-tap beside the right dummy is tied to the dummy's plate. The plate covers the inner source
+  columns, and the two end columns keep straps of their own.
+
+### Drawn cores: partner fingers refused by LVS
+- Seen: in the first two-finger row, a unit with no partner of its own group shared its source with
+  a dummy finger whose diffusions were both on that source and whose gate pad was bridged to the
+  unit's. `signoff run signoff/vga1.toml` (2026-12-20) failed LVS with "nfet_01v8_lvt: 7 in the
+  layout, 4 in the schematic", the dummies' gates sitting on cas, g0i and g1i.
+- Cause: LVS drops a dummy only when all its terminals are on one net. The dummy's gate cannot go to
+  vss instead, because at the 0.44 um shared pitch a separate gate's end cap lies 0.20 um from the
+  unit's gate pad (poly spacing 0.21 um), and the schematic does not list dummies.
+- Fix: VGA2 pairs every unit with one of the same gate and source, its two Mc units with two Md
+  units in the two centre strips. In VGA1 both G1 units, G0 and Md stand alone, each with its drain
+  diffusion drawn on to the strip's length, so their sa and sb equal every other unit's (0.29 and
+  0.73 um, measured on the GDS by `make stress`). Not met: these four units have no gate finger beside
+  their drain, so their poly context still differs from that of the paired units.
+
+### Drawn cores: every VGA1 unit in a strip of its own
+This note supersedes "Drawn cores: partner fingers refused by LVS".
+- Seen: in VGA1's row both G1 units, G0 and Md had no partner, so no gate finger stood beside their
+  drain, while the Mc units sat in two-unit strips. Every finger of the row therefore did not share
+  one diffusion context, although sa and sb were equal.
+- Cause: a 6 um unit was one finger, and a strip pairs two fingers of one gate and source. With a
+  single G0 and a single Md there is no second unit to pair them with, and a dummy partner cannot be
+  drawn, for the reasons given in the superseded note.
+- Fix: every VGA1 unit keeps W = 6 um, L = 0.15 um lvt, and is drawn as its own strip of two 3 um
+  fingers sharing its source, with its drains outside (drain, gate, source, gate, drain). The 14
+  strips are a diffusion gap apart, so every finger has a gate on its source side and faces another
+  strip's drain or an end dummy on its drain side. The order is unchanged (Mc 4, G1, Md, Mc 2, G0,
+  G1, Mc 4), and Mc and G1 stay centred on the row. In the schematic Mc becomes W = 60, nf = 20 and
+  Md, Mg0_0, Mg1_0 and Mg1_1 become W = 6, nf = 2. The row is 21.3 um long instead of 14.1 um and
+  the core 85.89 by 49.57 um instead of 52.80 um. The right tap's contact length is now taken from
+  a whole number of cut pitches, because the 2.6 um contact of a 3 um finger broke licon.7.
+  VGA2's extracted netlist and GDS come out the same as before.
+
+Runs of 2026-12-20 on the final layout:
+- `signoff run signoff/vga1.toml` and `signoff run signoff/vga2.toml` end in SIGNOFF PASS, and both
+  of VGA2's planted faults are caught by LVS.
+- `make stress` measures sa = 0.29 um and sb = 0.73 um on all 28 unit fingers of VGA1 and all 52 of
+  VGA2. At tt the stress model moves VGA1's gain by -0.042 dB and each fine step by +0.1% to +0.2%.
+- `make current-density` finds every conductor within its limit. The VGA1 risers of the current
+  table now carry one unit's two fingers on a source column and one finger on a drain column.
+
+| VGA1 stage spread (deg) | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| one-finger units (stage spread note) | 0.644 | 0.627 | 0.460 | 0.588 | 0.982 |
+| two-finger strips | 0.630 | 0.618 | 0.459 | 0.568 | 0.989 |
+
+| sp bench, `signoff sim ... sp --samples 0` | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| gain, before (dB) | 20.200 | 14.416 | 13.739 | 27.400 | 21.157 |
+| gain, after (dB) | 20.194 | 14.457 | 13.738 | 27.263 | 21.134 |
+| smallest step, before (dB) | 0.1114 | 0.1045 | 0.0986 | 0.1282 | 0.1040 |
+| smallest step, after (dB) | 0.1112 | 0.1051 | 0.0991 | 0.1267 | 0.1048 |
+| phase spread, before (deg) | 2.730 | 2.960 | 3.174 | 2.276 | 2.806 |
+| phase spread, after (deg) | 2.706 | 2.943 | 3.167 | 2.278 | 2.818 |
+
+S11 and S22 move by 0.003 dB or less. The smallest step with pin skew reads 0.1092 dB at ss_cold,
+against 0.1085 dB before. The phase_spread_stretch row is still missed at ss_cold (3.167 deg against
+at most 3), as it was before the change.
+
+Open: Md and G0 are single units and stay 1.5 strips either side of the centre, so a linear gradient
+still acts on them. The current-density check counts each VGA1 switch instance's whole current on
+one finger, so it overstates the switch risers by a factor of two (0.471 mA on an S column that
+carries 0.236 mA). The schematic's ad and as formulas assume sources outside, while the strips put
+the drains outside; only the schematic-level runs see that difference.
+
+### Drawn cores: li on VGA2's source columns
+- Seen: in the RC design run (`make rc`, 2026-12-20), VGA2's stage at tt read 5.80 dB and a spread
+  of 2.83 deg, against 6.89 dB and 1.01 deg on the capacitance-only view. Shorting the wire
+  resistance of S alone gave back 0.74 dB, and of vss 0.57 dB.
+- Cause: the 1.2 um units had li alone on their sources, with one mcon below the strip, which puts
+  tens of ohms in series with every switch's source. S is the switches' common-gate input, so the
+  resistance changes the switch branch's conductance and moves the compensation null.
+- Fix: every source column keeps metal1 up the whole strip with mcons along it, as VGA1's did. The
+  RC view then reads 6.23 dB and 0.99 deg at tt. The metal1 moves VGA2's capacitance-only spread at
+  the corners (see the stage-spread note below), so LM2 must be swept again on these cores.
+
+### Drawn cores: the planted layout fault stopped building
+- Seen: `signoff run signoff/vga2.toml` (2026-12-20) reported that the build of
+  vga_dump_source_on_s failed, which is no catch, because the layout script refused strip {md mc}.
+- Cause: the script refused a strip whose two units have different sources, and the patch moves
+  Md's source to S while VGA2's centre strips pair Md with Mc.
+- Fix: the script checks only that a strip's units share a gate, which the bridged pads need, and
+  the shared column takes the source of the strip's first unit. LVS judges the nets and catches the
+  patch again. The patch itself is unchanged.
 
 ### Stress run (`make stress`, 2026-12-20)
 The kit's extraction passes no sa or sb, so the stress model is off in the signed-off netlists.
@@ -731,55 +760,71 @@ VGA2's spread moved once its source columns took metal1 (before that step it rea
 and so moves the null that LM2 was chosen for. LM2 has not been swept again on these cores. In the
 RC view, VGA2 reads 0.99, 1.44, 1.37, 0.49 and 3.06 deg at the same five corners.
 
-### Drawn cores: every VGA1 unit in a strip of its own
-This note supersedes "Drawn cores: partner fingers refused by LVS".
-- Seen: in VGA1's row both G1 units, G0 and Md had no partner, so no gate finger stood beside their
-  drain, while the Mc units sat in two-unit strips. Every finger of the row therefore did not share
-  one diffusion context, although sa and sb were equal.
-- Cause: a 6 um unit was one finger, and a strip pairs two fingers of one gate and source. With a
-  single G0 and a single Md there is no second unit to pair them with, and a dummy partner cannot be
-  drawn, for the reasons given in the superseded note.
-- Fix: every VGA1 unit keeps W = 6 um, L = 0.15 um lvt, and is drawn as its own strip of two 3 um
-  fingers sharing its source, with its drains outside (drain, gate, source, gate, drain). The 14
-  strips are a diffusion gap apart, so every finger has a gate on its source side and faces another
-  strip's drain or an end dummy on its drain side. The order is unchanged (Mc 4, G1, Md, Mc 2, G0,
-  G1, Mc 4), and Mc and G1 stay centred on the row. In the schematic Mc becomes W = 60, nf = 20 and
-  Md, Mg0_0, Mg1_0 and Mg1_1 become W = 6, nf = 2. The row is 21.3 um long instead of 14.1 um and
-  the core 85.89 by 49.57 um instead of 52.80 um. The right tap's contact length is now taken from
-  a whole number of cut pitches, because the 2.6 um contact of a 3 um finger broke licon.7.
-  VGA2's extracted netlist and GDS come out the same as before.
+## Fifth corner and crossed corners
 
-Runs of 2026-12-20 on the final layout:
-- `signoff run signoff/vga1.toml` and `signoff run signoff/vga2.toml` end in SIGNOFF PASS, and both
-  of VGA2's planted faults are caught by LVS.
-- `make stress` measures sa = 0.29 um and sb = 0.73 um on all 28 unit fingers of VGA1 and all 52 of
-  VGA2. At tt the stress model moves VGA1's gain by -0.042 dB and each fine step by +0.1% to +0.2%.
-- `make current-density` finds every conductor within its limit. The VGA1 risers of the current
-  table now carry one unit's two fingers on a source column and one finger on a drain column.
+The fifth locked corner, ss_lowrc_hot (ss, 1.7 V, 85 C, low R and C), pairs slow FETs with the low
+resistor corner, where the reference runs highest. The notes below were run on 2026-12-20.
 
-| VGA1 stage spread (deg) | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
-|---|---|---|---|---|---|
-| one-finger units (stage spread note) | 0.644 | 0.627 | 0.460 | 0.588 | 0.982 |
-| two-finger strips | 0.630 | 0.618 | 0.459 | 0.568 | 0.989 |
+### Start-up guard blind at ss_lowrc_hot
+- Seen: `signoff sim signoff/aquastep.toml sp startup --corner ss_lowrc_hot --samples 0` of
+  2026-12-20 printed no start-up figure. The reference ended at 136.49 uA, 36% above the 100 uA
+  design value, outside the guard's 30% window.
+- Cause: the core runs near weak inversion, so its current goes as T/R. The low resistor corner at
+  85 C lifts it well past any fixed window around the tt value, although the reference is healthy.
+- Fix: the start-up deck carries a copy of the reference resistor (res_high_po, W 1 um, L 0.6 um) fed
+  100 uA, and writes its voltage, its current and the circuit temperature. `meas/startup.py` takes R
+  from them and expects I = n VT ln(K) / R with K = 4 and n = 1.6 (the tt run reads 1.62). The
+  window is now 20% of that expected current. A test checks that the copy keeps the schematic's
+  device and geometry.
 
-| sp bench, `signoff sim ... sp --samples 0` | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
-|---|---|---|---|---|---|
-| gain, before (dB) | 20.200 | 14.416 | 13.739 | 27.400 | 21.157 |
-| gain, after (dB) | 20.194 | 14.457 | 13.738 | 27.263 | 21.134 |
-| smallest step, before (dB) | 0.1114 | 0.1045 | 0.0986 | 0.1282 | 0.1040 |
-| smallest step, after (dB) | 0.1112 | 0.1051 | 0.0991 | 0.1267 | 0.1048 |
-| phase spread, before (deg) | 2.730 | 2.960 | 3.174 | 2.276 | 2.806 |
-| phase spread, after (deg) | 2.706 | 2.943 | 3.167 | 2.278 | 2.818 |
+The ratio of the final reference current to the expected one, from `signoff sim
+benches/cross_corners.toml startup` over the 61 corners of `make cross-corners`, both ramps, on
+2026-12-20 (the two ramps gave the same ratio at every corner):
 
-S11 and S22 move by 0.003 dB or less. The smallest step with pin skew reads 0.1092 dB at ss_cold,
-against 0.1085 dB before. The phase_spread_stretch row is still missed at ss_cold (3.167 deg against
-at most 3), as it was before the change.
+| Corner | R read (ohm) | Reference (uA) | Actual over expected |
+|---|---|---|---|
+| tt | 574.6 | 100.97 | 1.011 |
+| ss_hot | 653.9 | 99.48 | 0.950 |
+| ss_cold | 634.7 | 72.13 | 1.027 |
+| ff_cold | 494.9 | 101.17 | 1.123 |
+| ss_lowrc_hot | 499.3 | 136.49 | 0.995 |
 
-Open: Md and G0 are single units and stay 1.5 strips either side of the centre, so a linear gradient
-still acts on them. The current-density check counts each VGA1 switch instance's whole current on
-one finger, so it overstates the switch risers by a factor of two (0.471 mA on an S column that
-carries 0.236 mA). The schematic's ad and as formulas assume sources outside, while the strips put
-the drains outside; only the schematic-level runs see that difference.
+Over all 61 corners the ratio lies between 0.945 (sf, high R and C, 85 C, 1.7 V) and 1.129 (fs, low
+R and C, -40 C, 1.9 V). It rises with the supply by about 4% from 1.7 to 1.9 V and falls with
+temperature, because the core leaves weak inversion as VT shrinks. A 20% window keeps 7 points of
+margin at the worst corner, and a 15% window would keep only 2, so we stopped at 20%. Every one of
+the 122 runs printed settle_us, the largest being 0.0025 us at ss_cold with the 1 us ramp.
+
+### Every bench at ss_lowrc_hot
+`signoff sim signoff/aquastep.toml` with sp, stab, noise, loop, tran and startup at ss_lowrc_hot
+(`--samples 0`), and `signoff sim` of the stage bench in `signoff/vga1.toml` and `signoff/vga2.toml`,
+on 2026-12-20 on the final cores with LM1 = 1.4 nH and LM2 = 0.575 nH. The model bench was not run
+here, and power and the 32-code transient are rows at tt alone.
+
+| Row | Limit | ss_lowrc_hot |
+|---|---|---|
+| gain_max | at least 10 dB | 21.13 dB |
+| gain_range | at least 12 dB | 18.48 dB |
+| gain_step | at least 0.01 dB | 0.106 dB |
+| gain_step_pin_skew | at least 0.01 dB | 0.112 dB |
+| phase_spread | at most 6 deg | 3.36 deg |
+| phase_spread_stretch | at most 3 deg | 3.36 deg, missed |
+| s11 | at most -10 dB | -17.6 dB |
+| s22 | at most -10 dB | -18.2 dB |
+| noise_figure | at most 5.5 dB | 3.11 dB |
+| rollet_k | above 1 | 1569 |
+| rollet_delta | below 1 | 0.846 |
+| reference_loop | at most 0.9 | 0.515 |
+| startup, 1 us and 100 us ramps | at most 5 us | 0 us (reference at 0.995 of its equation) |
+| function | at least 10 dB | 21.16 dB |
+| stage_phase_spread, VGA1 | at most 6 deg | 0.96 deg |
+| stage_phase_spread, VGA2 | at most 6 deg | 2.82 deg |
+
+The IP draws 16.7 mA at its operating point there, 25% above the 13.3 mA budget and inside the
+supply guard's window. Every row holds except the stretch, which is printed only. Before the cores
+were redrawn and LM changed, the same benches gave the same picture (3.57 deg of spread, 3.11 dB of
+noise figure, 21.19 dB of transient gain, 3.37 deg on VGA2's stage bench), apart from start-up,
+which printed nothing until the guard followed the resistor.
 
 ### LM sweep on the final cores (`make lm-sweep`, both supply ends)
 `make lm-sweep JOBS=2` of 2026-12-20, on the cores of the final `layout/vga.tcl` (VGA1 in two-finger
@@ -814,7 +859,7 @@ chose LM1 = 1.4 nH and LM2 = 0.575 nH, set in `spice/lm.spice`, with a worst cas
 
 - The two ends of the null are the same two crossed points as on the first drawing, both at 1.9 V:
   ss FETs with low R and C at 85 C want a larger LM2, ff FETs with high R and C at -40 C a smaller
-  one. The 1.9 V end is worse than 1.7 V at both, by 0.12 and 0.24 deg.
+  one. The 1.9 V end is worse than 1.7 V at both, by 0.13 and 0.24 deg.
 - The redrawn cores moved the null down, from 0.75 nH to 0.575 nH. At the old pair (1.0 and
   0.75 nH) the worst case on these cores would lie between the 0.7 and 0.9 nH lines, near 4.6 deg.
 - LM1 lowers the worst case by about 0.03 deg for each 0.4 nH, so it matters little. We took the
@@ -827,37 +872,6 @@ chose LM1 = 1.4 nH and LM2 = 0.575 nH, set in `spice/lm.spice`, with a worst cas
 - The sweep took 36 minutes with 2 jobs (20 minutes for the 732 coarse runs, 14 for the 488 fine
   ones). With the target's 4 jobs it should take about 18 minutes on an idle machine. That was not
   run.
-
-### Every bench at ss_lowrc_hot
-`signoff sim signoff/aquastep.toml` with sp, stab, noise, loop, tran and startup at ss_lowrc_hot
-(`--samples 0`), and `signoff sim` of the stage bench in `signoff/vga1.toml` and `signoff/vga2.toml`,
-on 2026-12-20 on the final cores with LM1 = 1.4 nH and LM2 = 0.575 nH. The model bench was not run
-here, and power and the 32-code transient are rows at tt alone.
-
-| Row | Limit | ss_lowrc_hot |
-|---|---|---|
-| gain_max | at least 10 dB | 21.13 dB |
-| gain_range | at least 12 dB | 18.48 dB |
-| gain_step | at least 0.01 dB | 0.106 dB |
-| gain_step_pin_skew | at least 0.01 dB | 0.112 dB |
-| phase_spread | at most 6 deg | 3.36 deg |
-| phase_spread_stretch | at most 3 deg | 3.36 deg, missed |
-| s11 | at most -10 dB | -17.6 dB |
-| s22 | at most -10 dB | -18.2 dB |
-| noise_figure | at most 5.5 dB | 3.11 dB |
-| rollet_k | above 1 | 1569 |
-| rollet_delta | below 1 | 0.846 |
-| reference_loop | at most 0.9 | 0.515 |
-| startup, 1 us and 100 us ramps | at most 5 us | 0 us (reference at 0.995 of its equation) |
-| function | at least 10 dB | 21.16 dB |
-| stage_phase_spread, VGA1 | at most 6 deg | 0.96 deg |
-| stage_phase_spread, VGA2 | at most 6 deg | 2.82 deg |
-
-The IP draws 16.7 mA at its operating point there, 25% above the 13.3 mA budget and inside the
-supply guard's window. Every row holds except the stretch, which is printed only. Before the cores
-were redrawn and LM changed, the same benches gave the same picture (3.57 deg of spread, 3.11 dB of
-noise figure, 21.19 dB of transient gain, 3.37 deg on VGA2's stage bench), apart from start-up,
-which printed nothing until the guard followed the resistor.
 
 ### Crossed corners at both supply ends (`make cross-corners`)
 `benches/cross_corners.toml` now holds every FET corner (tt, ss, ff, sf and fs) with every R and C
@@ -888,8 +902,12 @@ Every row of the specification holds at all 61 corners. The 3 degree stretch is 
 | ff_rchigh_hot_1v7 | ff | high | 85 | 1.7 | 3.08 |
 | sf_rchigh_cold_1v9 | sf | high | -40 | 1.9 | 3.07 |
 
-The higher supply widens the spread at both ends of the null by 0.1 to 0.25 deg. sf and fs lie
-inside the ss and ff points, because the switches and the cascodes are NMOS.
+The higher supply widens the spread at both ends of the null by 0.1 to 0.25 deg. The sf and fs
+points lie between the ss and ff ones, but they follow the PMOS corner more than the NMOS one: at
+high R and C, -40 C and 1.9 V the spread reads 3.53 deg (ff), 3.07 (sf), 2.85 (tt), 2.64 (fs) and
+2.59 deg (ss), and at low R and C, 85 C and 1.9 V it reads 3.49 deg (ss), 2.84 (fs), 2.65 (tt),
+2.45 (sf) and 1.47 deg (ff). The reference's PMOS mirrors set every stage's current, which may
+explain it; this was not followed further.
 
 ### Each block alone at the crossed corners
 The shortest bench of each block ran once at the same 61 corners on 2026-12-20, on the final cores
@@ -908,11 +926,3 @@ No block stops working at any corner. The supply guards come close at one corner
 C at 85 C and 1.9 V: the IP draws 19.20 mA against the 19.95 mA top of its window (1.5 times
 13.3 mA), and VGA1's stage bench 14.59 mA against 14.70 mA. A little more current there would make
 those benches print no figure. We leave the windows as they are and record the margin here.
-
-### Mixed FET corners in the crossed run
-This corrects the last paragraph of "Crossed corners at both supply ends". The sf and fs points do
-lie between the ss and ff ones, but they follow the PMOS corner more than the NMOS one, so the NMOS
-switches are not the reason. At high R and C, -40 C and 1.9 V the spread reads 3.53 deg (ff),
-3.07 (sf), 2.85 (tt), 2.64 (fs) and 2.59 deg (ss). At low R and C, 85 C and 1.9 V it reads 3.49 deg
-(ss), 2.84 (fs), 2.65 (tt), 2.45 (sf) and 1.47 deg (ff). The reference's PMOS mirrors set every
-stage's current, which may explain it; this was not followed further.
