@@ -32,47 +32,54 @@ RFIN ─┤├─ LNA ───┤├─ VGA1 ───┤├─ VGA2 ───�
 ## Results
 
 Every row of the specification's limits, and the project's own rows, from `signoff run --release`
-of 2026-12-20 on commit 635836f, on every configuration. The CI job of the same commit (`make test`)
-gave the same figures. Every IP row was simulated with VGA1 and VGA2 extracted from their layouts
-and the reference, the LNA and the buffer as schematics; the stage rows judge each extracted core
-alone, and the model rows compare the fitted Verilog-A model with those transistors. The tt column
-is the typical corner (1.8 V, 27 C); for mismatch rows it is the worst of 30 samples at tt. The
-last column is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold).
+of 2026-12-20 on commit bbe9357, on every configuration at the five locked corners. Every IP row was
+simulated with VGA1 and VGA2 extracted from their layouts and the reference, the LNA and the buffer
+as schematics; the stage rows judge each extracted core alone, and the model rows compare the fitted
+Verilog-A model with those transistors. The tt column is the typical corner (1.8 V, 27 C); for
+mismatch rows it is the worst of 30 samples at tt. The last column is the worst over the five
+corners (tt, ss_hot, ss_cold, ff_cold, ss_lowrc_hot).
 
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
-| gain_max (S21 at code 31) | at least 10 dB | 20.41 dB | 14.02 dB at ss_cold | aquastep |
-| gain_range | at least 12 dB | 18.45 dB | 18.13 dB at ss_cold | aquastep |
-| gain_step (smallest of the 31 steps) | at least 0.01 dB | 0.112 dB | 0.099 dB at ss_cold | aquastep |
-| gain_step_mismatch | at least 0.01 dB | 0.106 dB | 0.106 dB, tt sample 16 | aquastep |
-| phase_spread | at most 6 deg | 1.54 deg | 1.97 deg at ss_cold | aquastep |
-| phase_spread_mismatch | at most 6 deg | 1.90 deg | 1.90 deg, tt sample 25 | aquastep |
-| phase_spread_stretch | at most 3 deg | 1.54 deg | 1.97 deg at ss_cold | aquastep |
-| phase_spread_uncompensated (both coils shorted) | printed only | 4.15 deg | tt only | aquastep |
-| noise_figure (code 31, 290 K source) | at most 5.5 dB | 2.88 dB | 4.21 dB at ss_hot | aquastep |
+| gain_max (S21 at code 31) | at least 10 dB | 20.19 dB | 13.74 dB at ss_cold | aquastep |
+| gain_range | at least 12 dB | 18.47 dB | 18.14 dB at ss_cold | aquastep |
+| gain_step (smallest of the 31 steps) | at least 0.01 dB | 0.112 dB | 0.100 dB at ss_cold | aquastep |
+| gain_step_mismatch | at least 0.01 dB | 0.104 dB | 0.104 dB, tt sample 10 | aquastep |
+| phase_spread | at most 6 deg | 2.06 deg | 3.36 deg at ss_lowrc_hot | aquastep |
+| phase_spread_mismatch | at most 6 deg | 2.37 deg | 2.37 deg, tt sample 22 | aquastep |
+| phase_spread_stretch | at most 3 deg, printed only | 2.06 deg | 3.36 deg at ss_lowrc_hot, missed | aquastep |
+| phase_spread_uncompensated (both coils shorted) | printed only | 3.49 deg | tt only | aquastep |
+| noise_figure (code 31, 290 K source) | at most 5.5 dB | 2.89 dB | 4.24 dB at ss_hot | aquastep |
 | s11 (all codes) | at most -10 dB | -23.5 dB | -15.2 dB at ff_cold | aquastep |
 | s22 (all codes) | at most -10 dB | -18.4 dB | -14.3 dB at ss_hot | aquastep |
-| rollet_k (0.1 to 10 GHz, all codes) | above 1 | 1271 | 301 at ff_cold | aquastep |
+| rollet_k (0.1 to 10 GHz, all codes) | above 1 | 1274 | 309 at ff_cold | aquastep |
 | rollet_delta | below 1 | 0.81 | 0.86 at ff_cold | aquastep |
 | reference_loop | at most 0.9 | 0.51 | 0.52 at ff_cold | aquastep |
 | startup (ramps of 1 us and 100 us) | at most 5 us | 0 us | 0.003 us at ss_cold | aquastep |
-| power | at most 28 mW | 23.89 mW | tt only | aquastep |
-| function (transient gain, code 31) | at least 10 dB | 20.84 dB | 15.12 dB at ss_cold | aquastep |
-| function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.110 dB | tt only | aquastep |
-| model_agreement (model spread less transistor spread, magnitude) | at most 1.5 deg | 0.70 deg | 1.13 deg at ff_cold | aquastep |
-| model_phase_error (largest model-to-transistor phase difference, any code) | at most 1.5 deg | 0.59 deg | 0.94 deg at ff_cold | aquastep |
-| model_phase_spread (the model's own spread) | at most 6 deg | 2.23 deg | 2.41 deg at ff_cold | aquastep |
-| gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.119 dB | 0.109 dB at ss_cold | aquastep |
-| gain_step_pin_skew_mismatch | at least 0.01 dB | 0.115 dB | 0.115 dB, tt sample 13 | aquastep |
-| stage_phase_spread, VGA1 alone (4 codes) | at most 6 deg | 0.66 deg | 0.66 deg at tt | vga1 |
-| stage_phase_spread, VGA2 alone (8 codes) | at most 6 deg | 0.94 deg | 1.00 deg at ss_hot | vga2 |
+| power | at most 28 mW | 23.86 mW | tt only | aquastep |
+| function (transient gain, code 31) | at least 10 dB | 20.67 dB | 14.84 dB at ss_cold | aquastep |
+| function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.111 dB | tt only | aquastep |
+| model_agreement (model spread less transistor spread, magnitude) | at most 1.5 deg | 0.05 deg | 0.45 deg at ss_lowrc_hot | aquastep |
+| model_phase_error (largest model-to-transistor phase difference, any code) | at most 1.5 deg | 0.78 deg | 0.85 deg at ff_cold | aquastep |
+| model_gain_error (largest S21 magnitude difference, any code, 2.44 GHz) | at most 0.5 dB | 0.10 dB | 0.16 dB at ff_cold | aquastep |
+| model_gain_error_band (the same over 2.40 to 2.48 GHz) | at most 1.5 dB | 0.12 dB | 0.19 dB at ff_cold | aquastep |
+| model_phase_spread (the model's own spread) | at most 6 deg | 2.11 deg | 2.92 deg at ss_lowrc_hot | aquastep |
+| gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.120 dB | 0.110 dB at ss_cold | aquastep |
+| gain_step_pin_skew_mismatch | at least 0.01 dB | 0.113 dB | 0.113 dB, tt sample 7 | aquastep |
+| stage_phase_spread, VGA1 alone (4 codes) | at most 6 deg | 0.59 deg | 0.96 deg at ss_lowrc_hot | vga1 |
+| stage_phase_spread, VGA2 alone (8 codes) | at most 6 deg | 0.97 deg | 2.82 deg at ss_lowrc_hot | vga2 |
 
 The Run column names the configuration in `signoff/`. Both drawn cores pass DRC in the kit's KLayout
 deck and in Magic's full rules, and match their schematics in LVS. The planted faults are all
 caught: both compensation coils at ten times their values fail phase_spread and model_phase_spread,
-and the two VGA2 slips (gain pins exchanged in the schematic, dump sources on S in the layout) fail
-LVS. `signoff run --release` ended in SIGNOFF PASS on `aquastep.toml`, `vga1.toml` and `vga2.toml`,
-and `signoff/pending` is empty.
+a model whose code is frozen at 31 fails model_gain_error, and the two VGA2 slips (gain pins
+exchanged in the schematic, dump sources on S in the layout) fail LVS. `signoff run --release` ended
+in SIGNOFF PASS on `aquastep.toml`, `vga1.toml` and `vga2.toml`. The stretch row
+phase_spread_stretch gates nothing and is missed at ss_lowrc_hot; it is listed in
+`signoff/pending` with its best figure.
+
+Every conductor of the drawn cores is within the kit's current limits (`make current-density` of
+2026-12-20: at most 2.32 mA/um against 2.8 mA/um on metal, and 0.152 mA against 0.29 mA per via1).
 
 The datasheet is in `doc/datasheet.md`, the design review in `doc/design_review.rst` and the design
 notes in `doc/design_notes.md`.
@@ -89,7 +96,8 @@ compiled:
     make tt
 
 Run what CI runs (netlists, the layouts, the model, script tests, `signoff run --release` on every
-configuration in `signoff/`, and the pending list):
+configuration in `signoff/`, the committed model cards against that run's fit, and the pending
+list):
 
     make test
 
@@ -99,8 +107,9 @@ configuration in `signoff/`, and the pending list):
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The release run,
-`signoff run --release` on every configuration, ended in `SIGNOFF PASS` on all three, with nothing
-in `signoff/pending`.
+`signoff run --release` on every configuration of 2026-12-20 on commit bbe9357, ended in
+`SIGNOFF PASS` on all three. `signoff/pending` holds one row of the project's own, the missed
+3 degree stretch of the phase spread, which gates nothing and is printed by CI.
 
 Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils at the
 locked corners and every crossed point), `make cross-corners` (sp at every FET corner crossed with

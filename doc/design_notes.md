@@ -380,6 +380,15 @@ A separate hold of code 31 at -34 dBm for 300 periods settled 0.006 dB above the
 so the steps read P1dB about 0.03 dB low. The review's estimate (-34 dBm at code 31, -33 dBm at
 code 0, HD2 -30 dBc at -50 dBm) stands.
 
+Run again on 2026-12-20 on commit abd365d, on the cores repaired for silicon with LM1 = 1.4 nH and
+LM2 = 0.575 nH:
+
+| Code | Supply (mA) | Gain (dB) | Input P1dB (dBm) | Output P1dB (dBm) | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|---|---|---|---|
+| 0 | 13.10 | 2.526 | -32.84 | -31.32 | -30.80 | -60.17 |
+| 15 | 13.20 | 17.218 | -33.22 | -17.01 | -29.81 | -59.22 |
+| 31 | 13.26 | 21.012 | -33.79 | -13.77 | -29.45 | -59.66 |
+
 ## Touchstone files and K (`make touchstone`, tt)
 
 Run on 2026-12-20. It wrote `build/touchstone/aquastep_code00.s2p` to `aquastep_code31.s2p`, 0.1 to
