@@ -289,7 +289,9 @@ plan that answered it added P2. Those cases are in the third table.
        transconductor gate and A, and VGA2's S. The transconductor's gate is now strapped at both
        ends, its sources drop into a metal2 plate onto the VSS bar, and every source column keeps
        metal1 up its strip. The rest (about 0.5 dB in VGA1 and 0.7 dB in VGA2 at tt) is accepted and
-       written down; the signed-off view stays capacitance only.
+       written down; the signed-off view stays capacitance only. With the coils chosen on that
+       view, VGA2's spread reads 1.57 degrees in the RC view against 0.97, through its A bus's
+       resistance; this is written down and left to the rework of the compensation.
      - ``make rc``, recorded in the design notes
    * - M1
      - A code-blind model passed every model row at ff_cold, and no row judged the model's gain,

@@ -376,9 +376,10 @@ MIM bottom plate returns to the VSS bar on metal3.
 
 Two design runs of 2026-12-20 judge what the signed-off view leaves out, at tt. With the units' drawn
 sa and sb set by hand in a copy of each extracted netlist (`make stress`), VGA1's gain moves by
--0.04 dB and its fine steps by 0.2% or less. With wire resistance extracted (`make rc`), VGA1's stage
-loses 0.51 dB and VGA2's 0.67 dB against the capacitance-only view, mostly in the VSS return, the
-transconductor's gate and VGA2's S bus; the design notes trace it net by net. The pictures are drawn
+-0.04 dB and its fine steps by 0.2% or less. With wire resistance extracted (`make rc`, on commit
+6c74fd5), VGA1's stage loses 0.50 dB and VGA2's 0.67 dB against the capacitance-only view, mostly in
+the VSS return, the transconductor's gate and VGA2's S bus, and VGA2's spread reads 1.57 degrees
+against 0.97, through the resistance of its A bus; the design notes trace both net by net. The pictures are drawn
 by `tools/layout_png.py` (`make layout-png`).
 
 ![VGA1 core](img/vga1_layout.png)

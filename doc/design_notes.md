@@ -746,6 +746,27 @@ of the 0.49 dB, but both move the capacitance at S on which LM2 is tuned, so nei
 Contacting the unit gates at both ends would need a second pad row under the strips, where the
 source risers drop. Both remain open for the next drawing.
 
+`make rc` was run again on 2026-12-20 on commit 6c74fd5, on the final cores (VGA1 in strips of its
+own) with LM1 = 1.4 nH and LM2 = 0.575 nH, at tt:
+
+| Run at tt | VGA1 gain (dB) | VGA1 spread (deg) | VGA2 gain (dB) | VGA2 spread (deg) |
+|---|---|---|---|---|
+| capacitance only (signed-off) | 21.481 | 0.586 | 6.890 | 0.966 |
+| RC | 20.986 | 0.816 | 6.223 | 1.570 |
+| RC, vss shorted | 21.209 | 0.788 | 6.427 | 1.458 |
+| RC, in shorted | 21.171 | 0.786 | 6.433 | 1.446 |
+| RC, A shorted | 21.067 | 0.668 | 5.995 | 1.064 |
+| RC, S shorted | 21.023 | 0.867 | 6.714 | 1.695 |
+| RC, cas shorted | 20.968 | 0.635 | 6.219 | 1.574 |
+
+The losses are as before (0.50 dB in VGA1, 0.67 dB in VGA2). VGA2's spread is new: with LM2 at
+0.575 nH the RC view reads 1.57 deg against 0.97 deg on the signed-off view, where at 0.75 nH the two
+agreed. Shorting A's resistance alone gives back most of it (1.06 deg), so the resistance of VGA2's
+A bus between the core's edge and the row moves the null that LM2 was chosen for on the
+capacitance-only view. Not done here: the coils are still chosen on the capacitance-only view, which
+is the signed-off one. A feed of A and S at the row's centre, or LM2 chosen on the RC view, is left
+for the rework of the compensation.
+
 ### Stage spread after the rework for silicon (`signoff run`, 2026-12-20)
 The reworked cores have buses and risers sized from the current table, two-finger strips, a
 continuous metal1 tap ring (the generator's metal1 stops short of every corner), and a metal3
