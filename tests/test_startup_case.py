@@ -30,7 +30,7 @@ def model_lines(process, rc):
         return f".lib {library} {process}"
 
     # The combined library has no section for a FET corner with other R and C, so the FET corner's
-    # own section is copied with its R and C files exchanged, as the sign-off tool does.
+    # own section is copied with its R and C files exchanged.
     text = library.read_text()
     section = re.search(rf"(?ms)^\.lib {process}\n(.*?)^\.endl {process}$", text)
     assert section, f"{library}: no section {process}"
