@@ -148,53 +148,74 @@ LAYOUTS := build/layout/vga1.gds build/layout/vga2.gds
 
 layout: $(LAYOUTS)
 
-# Magic exits with 0 after an error in the script, so the log and both GDS files are checked
+# Magic exits with 0 after an error in the script, and the kit's via helpers skip a box that is too
+# small with only a message, so the log and both GDS files are checked
 $(LAYOUTS) &: layout/vga.tcl
 	@mkdir -p build/layout
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga.tcl </dev/null >build/layout/magic.log 2>&1
-	@! grep -n 'Error' build/layout/magic.log
+	@! grep -n -e 'Error' -e 'must be at least' build/layout/magic.log
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds was not written (build/layout/magic.log)"; exit 1; }; done
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS) --out doc/img
 
-# DC current density of every drawn conductor from the chain's operating point at the locked corners
+# Transconductor against its replica at the locked corners, on each core's signed-off netlist and on
+# a copy with every transistor's drawn sa and sb
+define mirror_runs
+	@for core in vga1 vga2; do \
+	  $(SIGNOFF) extract signoff/$$core.toml $$core && \
+	  $(PYTHON) tools/stress_netlist.py $$core && \
+	  $(SIGNOFF) sim benches/vga_mirror.toml mirror -D core=$$core --corner $(LOCKED_CORNERS) -j 2 --out build/signoff/mirror_$${core}_signed && \
+	  $(SIGNOFF) sim benches/vga_stress.toml mirror -D core=$$core --corner $(LOCKED_CORNERS) -j 2 --out build/signoff/mirror_$$core || exit 1; \
+	done
+endef
+
+# DC current density of every drawn conductor from the chain's operating point at the locked
+# corners, in the signed-off and the stressed view
 .PHONY: current-density
 
 current-density: setup netlist layout
 	$(SIGNOFF) sim $(CONFIG) currents --corner $(LOCKED_CORNERS) --schematic -j 2
+	$(mirror_runs)
 	$(PYTHON) tools/current_density.py
 
-# Stage bench on a copy of each extracted core with the units' drawn sa and sb, against the
-# signed-off core, at tt
+# Stage bench at tt and the mirror at the locked corners on a copy of each extracted core with every
+# transistor's drawn sa and sb, against the signed-off core
 .PHONY: stress
 stress: setup netlist layout
+	$(mirror_runs)
 	@for core in vga1 vga2; do \
-	  $(SIGNOFF) extract signoff/$$core.toml $$core && \
-	  $(PYTHON) tools/stress_netlist.py $$core && \
+	  codes=$$([ $$core = vga1 ] && echo 4 || echo 8); \
 	  $(SIGNOFF) sim signoff/$$core.toml stage --corner tt --out build/signoff/stress_$${core}_signed && \
 	  $(SIGNOFF) sim benches/vga_stress.toml stage -D core=$$core --corner tt --out build/signoff/stress_$$core && \
 	  $(PYTHON) tools/compare_stage.py build/signoff/stress_$${core}_signed/spec/stage/tt build/signoff/stress_$$core/spec/stage/tt \
-	    --codes $$([ $$core = vga1 ] && echo 4 || echo 8) --names signed-off,stress || exit 1; \
+	    --codes $$codes --names signed-off,stress --stage $$core || exit 1; \
 	done
 
-# Stage bench on each core extracted with wire resistance against the signed-off core at tt, then
-# with the wire resistance of one net at a time shorted
+# Stage bench on each core extracted with wire resistance against the signed-off core at the locked
+# corners, each code's phase against the reference code compared over the band, also with every
+# transistor's source and drain contacts shorted; then at tt with the wire resistance of one net at
+# a time shorted
 .PHONY: rc
 
 rc: setup netlist layout
 	@for core in vga1 vga2; do \
 	  codes=$$([ $$core = vga1 ] && echo 4 || echo 8); \
-	  $(SIGNOFF) sim signoff/$$core.toml stage --corner tt --out build/signoff/rc_$${core}_c && \
-	  $(SIGNOFF) sim benches/vga_rc.toml stage -D core=$$core --corner tt --out build/signoff/rc_$$core && \
+	  $(SIGNOFF) sim signoff/$$core.toml stage --corner $(LOCKED_CORNERS) -j 2 --out build/signoff/rc_$${core}_c && \
+	  $(SIGNOFF) sim benches/vga_rc.toml stage -D core=$$core --corner $(LOCKED_CORNERS) -j 2 --out build/signoff/rc_$$core && \
 	  rm -rf build/rc/$$core && \
-	  $(PYTHON) tools/rc_short.py build/signoff/rc_$$core/netlists/$$core.spice build/rc/$$core || exit 1; \
+	  $(PYTHON) tools/rc_short.py build/signoff/rc_$$core/netlists/$$core.spice build/rc/$$core && \
+	  $(SIGNOFF) sim benches/vga_rc_short.toml stage -D core=$$core -D net=contacts --corner $(LOCKED_CORNERS) -j 2 \
+	    --out build/signoff/rc_$${core}_contacts >/dev/null || exit 1; \
 	  more=""; \
 	  for net in $$($(PYTHON) tools/rc_short.py build/signoff/rc_$$core/netlists/$$core.spice build/rc/$$core --list) all; do \
 	    $(SIGNOFF) sim benches/vga_rc_short.toml stage -D core=$$core -D net=$$net --corner tt --out build/signoff/rc_$${core}_$$net >/dev/null || exit 1; \
 	    more="$$more --more short_$$net=build/signoff/rc_$${core}_$$net/spec/stage/tt"; \
 	  done; \
-	  $(PYTHON) tools/compare_stage.py build/signoff/rc_$${core}_c/spec/stage/tt build/signoff/rc_$$core/spec/stage/tt \
-	    --codes $$codes --names c-only,rc $$more || exit 1; \
+	  $(PYTHON) tools/compare_stage.py build/signoff/rc_$${core}_c/spec/stage build/signoff/rc_$$core/spec/stage \
+	    --corners $(LOCKED_CORNERS) --stage $$core --codes $$codes --names c-only,rc --target 0.3 \
+	    --more short_contacts=build/signoff/rc_$${core}_contacts/spec/stage/tt $$more && \
+	  echo && $(PYTHON) tools/compare_stage.py build/signoff/rc_$${core}_c/spec/stage build/signoff/rc_$${core}_contacts/spec/stage \
+	    --corners $(LOCKED_CORNERS) --stage $$core --codes $$codes --names c-only,rc-contacts-shorted --target 0.3 --brief || exit 1; \
 	done

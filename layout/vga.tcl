@@ -2,16 +2,16 @@
 # Each unit is drawn as fingers of equal width that add up to unit um. The row lists its strips
 # from left to right, without the two end dummies. A strip holds two fingers that share their
 # source column, with a drain column on each outer side, so every finger has the same strip length
-# and the same neighbours. A unit of two fingers fills a strip alone, and a unit of one finger
-# shares its strip with a unit of the same gate. Groups are placed common-centroid about the row's
-# centre.
+# and the same neighbours. A strip named by one group holds two of its fingers; a strip of two
+# names holds one finger of each, and both must share a gate. Groups are placed common-centroid
+# about the row's centre, where A and S are fed and the transconductor sits.
 set stages {
     vga1 {
         unit 6.0
         fingers 2
         pins {g0 g1}
         count {mc 10 md 1 g0 1 g1 2}
-        row {mc mc mc mc g1 md mc mc g0 g1 mc mc mc mc}
+        row {mc mc mc mc g1 {md mc} g0 mc {mc md} g1 mc mc mc mc}
     }
     vga2 {
         unit 1.2
@@ -24,19 +24,27 @@ set stages {
     }
 }
 
+# Transconductor and replica, one row for both stages: the transconductor's fingers in two halves
+# about the replica, which sits at the row's centre, so the replica shares the transconductor's
+# diffusion and centroid
+set transconductor {fingers 20 width 5}
+
 # DC CURRENTS
 # Worst DC current of each conductor over the locked corners at codes 0 and 31, in mA, from the
-# chain's operating point (make current-density). A riser is one diffusion column: a source column
-# carries its strip's two fingers, a drain column one. Every width and cut count below is sized
-# from here.
+# chain's operating point, taken on the signed-off view and on the view with every transistor's
+# drawn sa and sb, whichever is larger (make current-density). A riser is one diffusion column: a
+# source column carries its strip's two fingers, a drain column one. The A and S shunts and straps
+# carry the switches' current through the coil. Every width and cut count below is sized from here.
 set currents {
     vga1 {
         a_bus 3.40 s_bus 0.75 vdump_bus 0.31 out_bus 3.15 vss_bar 3.55 ib 0.17
+        a_shunt 0.75 s_shunt 0.75 a_strap 0.75 s_strap 0.75
         transconductor_drain 0.34 transconductor_source 0.34
         out_riser 0.16 a_riser 0.31 s_riser 0.24 vdump_riser 0.16
     }
     vga2 {
         a_bus 3.30 s_bus 1.75 vdump_bus 2.90 out_bus 1.85 vss_bar 3.50 ib 0.17
+        a_shunt 1.75 s_shunt 1.75 a_strap 1.75 s_strap 1.75
         transconductor_drain 0.33 transconductor_source 0.33
         out_riser 0.13 a_riser 0.27 s_riser 0.13 vdump_riser 0.14
     }
@@ -53,8 +61,10 @@ set pin_rc {l 4 mim 22.4}
 set shared_pitch 0.44
 set split_pitch 1.01
 
-# Narrowest bus for A and S, which are kept wide for their resistance as well as their current
-set bus_floor {a 1.0 s 1.0 vdump 0.5}
+# Narrowest bus for A and S, which are kept wide for their resistance as well as their current;
+# the cascode gate's track is kept wide for the same reason
+set bus_floor {a 2.0 s 2.0 vdump 0.5}
+set cas_track 1.0
 
 # HELPERS
 snap internal
@@ -84,6 +94,14 @@ proc slim_via {x1 y1 x2 y2} {
     box grow n -0.02um
     box grow s -0.02um
     paint m1
+}
+
+proc range {first last} {
+    set values {}
+    for {set value $first} {$value <= $last} {incr value} {
+        lappend values $value
+    }
+    return $values
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -150,34 +168,67 @@ proc cut_span {level cuts} {
 }
 
 # One line for each drawn conductor, read by tools/current_density.py
-proc record {conductor layer width units {mcon {}} {via1 {}}} {
+proc record {conductor layer width units {cuts {}}} {
     global record_stream record_currents
     set key [lindex [split $conductor " "] 0]
-    puts $record_stream [join [list $conductor $layer $width $units [dict get $record_currents $key] $mcon $via1] ,]
+    set boxes [lmap level {mcon via1 via2} {expr {[dict exists $cuts $level] ? [dict get $cuts $level] : ""}}]
+    puts $record_stream [join [list $conductor $layer $width $units [dict get $record_currents $key] {*}$boxes] ,]
+}
+
+# One line for each drawn finger, read by tools/stress_netlist.py
+proc record_finger {x y device} {
+    global finger_stream
+    puts $finger_stream [format "%.3f,%.3f,%s" $x $y $device]
+}
+
+# Strap from a column's end to a gate pad beside it, which sits 0.16 um beyond the diffusion's
+# metal1 and overlaps the column by 0.02 um
+proc pad_strap {x y_column y_pad} {
+    paint_rect m1 [expr {$x - 0.115}] $y_column [expr {$x + 0.115}] $y_pad
 }
 
 # STAGE
 proc draw_stage {name stage} {
-    global cascode_rc pin_rc shared_pitch split_pitch bus_floor currents record_stream record_currents
+    global cascode_rc pin_rc shared_pitch split_pitch bus_floor cas_track currents transconductor
+    global record_stream record_currents finger_stream
     dict with stage {}
     set current [dict get $currents $name]
     set record_currents $current
     set record_stream [open build/layout/$name.conductors w]
-    puts $record_stream "conductor,layer,width_um,units,table_ma,mcon_box,via1_box"
+    puts $record_stream "conductor,layer,width_um,units,table_ma,mcon_box,via1_box,via2_box"
+    set finger_stream [open build/layout/$name.fingers w]
+    puts $finger_stream "x_um,y_um,device"
 
-    set placed [concat {*}$row]
+    # Fingers of the row, strip by strip, checked against the unit counts
+    set strip_fingers {}
+    foreach strip $row {
+        set tokens [expr {[llength $strip] == 1 ? [list $strip $strip] : $strip}]
+        if {[llength $tokens] != 2} {
+            error "$name: strip {$strip} holds [llength $tokens] fingers, not 2"
+        }
+        lappend strip_fingers $tokens
+    }
+    set placed [concat {*}$strip_fingers]
+    foreach group [lsort -unique $placed] {
+        if {![dict exists $count $group]} {
+            error "$name: the row holds $group, which has no unit count"
+        }
+    }
     foreach {group number} $count {
-        if {[llength [lsearch -all $placed $group]] != $number} {
-            error "$name: row holds [llength [lsearch -all $placed $group]] $group units, not $number"
+        set found [llength [lsearch -all $placed $group]]
+        if {$found != $number * $fingers} {
+            error "$name: row holds $found $group fingers, not [expr {$number * $fingers}]"
         }
     }
 
     # Devices, in cells of this stage only: a cell already written by an earlier gds write
     # comes out without its resistor marker (86/20) the second time.
     set finger_width [expr {$unit / $fingers}]
+    set half [expr {[dict get $transconductor fingers] / 2}]
+    set mt_width [dict get $transconductor width]
+    set mt_fingers [expr {2 * $half + 5}]
     device ${name}_unit nfet_01v8_lvt [list w $finger_width l 0.15 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
-    device ${name}_transconductor nfet_01v8 {w 5 l 0.15 nf 20 guard 0}
-    device ${name}_replica nfet_01v8 {w 5 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    device ${name}_transconductor nfet_01v8 [list w $mt_width l 0.15 nf $mt_fingers guard 0]
     device ${name}_rcas res_high_po_0p69 [list w 0.69 l [dict get $cascode_rc l] guard 0]
     device ${name}_rpin res_high_po_0p69 [list w 0.69 l [dict get $pin_rc l] guard 0]
     device ${name}_ccas cap_mim_m3_1 [list w [dict get $cascode_rc mim] l [dict get $cascode_rc mim]]
@@ -185,40 +236,54 @@ proc draw_stage {name stage} {
     load $name
 
     # Offsets here are those of the generator's cells: a finger's diffusion edges and gate pad,
-    # the transconductor's columns (0.48 um apart) and pad rows, the resistors' end contacts.
+    # the transconductor row's columns (0.48 um apart) and pad rows, the resistors' end contacts.
     set unit_top [expr {$finger_width / 2.0 - 0.155}]
     set unit_bottom [expr {-$finger_width / 2.0 - 0.155}]
+    set mt_half [expr {$mt_width / 2.0}]
 
     # Row of strips
     # Every strip is drawn drain, gate, source, gate, drain. The shared column takes the source of
     # the strip's first unit, and LVS judges the rest. Strips are a diffusion gap apart, so every
     # drain faces another strip's drain or an end dummy. The first dummy sits 2.8 um in, which puts
     # the outline's corner at the origin.
-    set row_fingers [list [list 2.8 vss vss vss]]
+    set row_fingers [list [list 2.8 vss vss vss dummy]]
     set strips {}
     set x 2.8
-    foreach strip $row {
-        set tokens [concat {*}[lmap group $strip {lrepeat $fingers $group}]]
-        if {[llength $tokens] != 2} {
-            error "$name: strip {$strip} holds [llength $tokens] fingers, not 2"
-        }
+    foreach tokens $strip_fingers {
         lassign [unit_nets [lindex $tokens 0]] gate source
         foreach group $tokens {
             if {[lindex [unit_nets $group] 0] ne $gate} {
-                error "$name: strip {$strip} mixes gates"
+                error "$name: strip {$tokens} mixes gates"
             }
         }
         set x [expr {$x + $split_pitch}]
         lassign $tokens left right
-        lappend row_fingers [list $x $gate [lindex [unit_nets $left] 2] $source]
-        lappend row_fingers [list [expr {$x + $shared_pitch}] $gate $source [lindex [unit_nets $right] 2]]
+        lappend row_fingers [list $x $gate [lindex [unit_nets $left] 2] $source $left]
+        lappend row_fingers [list [expr {$x + $shared_pitch}] $gate $source [lindex [unit_nets $right] 2] $right]
         lappend strips [list $x [expr {$x + $shared_pitch}] $gate]
         set x [expr {$x + $shared_pitch}]
     }
     set x [expr {$x + $split_pitch}]
-    lappend row_fingers [list $x vss vss vss]
+    lappend row_fingers [list $x vss vss vss dummy]
     set row_left [lindex $row_fingers 0 0]
     set row_right [lindex $row_fingers end 0]
+    set centre [expr {($row_left + $row_right) / 2.0}]
+
+    # Transconductor row: dummy, half, shorted dummy, replica, off dummy, half, dummy. The off
+    # dummy closes the replica's drain column, so its drain is ib and its gate and source vss.
+    set roles [concat dummy [lrepeat $half mt] shorted replica off [lrepeat $half mt] dummy]
+    set mt_nets {vss}
+    foreach role $roles {
+        set left [lindex $mt_nets end]
+        switch $role {
+            mt {lappend mt_nets [expr {$left eq "vss" ? "a" : "vss"}]}
+            replica {lappend mt_nets ib}
+            default {lappend mt_nets vss}
+        }
+    }
+    if {[lindex $mt_nets [expr {$half + 1}]] ne "vss" || [lindex $mt_nets end] ne "vss"} {
+        error "$name: the transconductor's halves need an even number of fingers"
+    }
 
     # Sizes from the current table
     set widths {}
@@ -231,9 +296,11 @@ proc draw_stage {name stage} {
     set riser_width [sized_width [dict get $current out_riser] m2 0.26]
     set vss_height [sized_width [dict get $current vss_bar] m1 1.5]
 
-    # Vertical plan, from the bottom
-    set mt_y [expr {$vss_height + 0.3 + 2.89}]
-    set y [expr {$mt_y + 2.89 + 0.35}]
+    # Vertical plan, from the bottom: the transconductor's pads sit 0.3 um over the vss bar, and
+    # its gate runs on metal1 and metal3 along and over its top pad row, under the buses
+    set mt_pad [expr {$mt_half + 0.39}]
+    set mt_y [expr {$vss_height + 0.3 + $mt_pad}]
+    set y [expr {$mt_y + $mt_pad + 0.8}]
     set buses {}
     foreach net {a s vdump} {
         dict set buses $net [list $y [expr {$y + [dict get $widths $net]}]]
@@ -246,16 +313,22 @@ proc draw_stage {name stage} {
     set l_max [expr {max([dict get $cascode_rc l], [dict get $pin_rc l])}]
     set y [expr {max([lindex $out_bus 1] + 0.5, $vss_height - 0.3 + 2 * 2.28 + $l_max + 0.6)}]
     foreach net [concat cas [lmap pin $pins {set pin ${pin}i}]] {
-        dict set tracks $net [list $y [expr {$y + 0.5}]]
-        set y [expr {$y + 0.9}]
+        set height [expr {$net eq "cas" ? $cas_track : 0.5}]
+        dict set tracks $net [list $y [expr {$y + $height}]]
+        set y [expr {$y + $height + 0.4}]
     }
     set mim_bottom [expr {$y + 1.8}]
 
-    # Horizontal plan: transconductor under the row, replica and resistors to its right, the MIM
-    # return's spine inside the ring's right side
-    set mt_x [expr {$row_left + 0.5 + 5.5}]
-    set mr_x [expr {$mt_x + 5.07 + 1.2}]
-    set drop_x [expr {max($row_right, $mr_x + 1.3)}]
+    # Horizontal plan: transconductor under the row's centre with a tap strip at each end, the
+    # input's strap beyond the left tap and ib's beyond the right one, resistors to the right, the
+    # MIM return's spine inside the ring's right side
+    set mt_x $centre
+    set mt_columns [lmap index [range 0 $mt_fingers] {expr {$mt_x + 0.48 * ($index - $mt_fingers / 2.0)}}]
+    set tap_left [expr {[lindex $mt_columns 0] - 0.55}]
+    set tap_right [expr {[lindex $mt_columns end] + 0.55}]
+    set in_x [expr {$tap_left - 0.8}]
+    set ib_x [expr {$tap_right + 0.8}]
+    set drop_x [expr {max($row_right, $ib_x + 1.3)}]
     set resistor_x [expr {$drop_x + 2.0}]
     set mim_x [expr {$row_left - 1.0}]
     set mim_span [expr {[dict get $cascode_rc mim] + [llength $pins] * ([dict get $pin_rc mim] + 2 * 0.93 + 2.0) + 2 * 0.93}]
@@ -268,10 +341,14 @@ proc draw_stage {name stage} {
     set ring_right [expr {round(($spine_x + $spine_width + 1.5) * 100) / 100.0}]
     set ring_top [expr {round(($mim_bottom + [dict get $cascode_rc mim] + 2.1) * 100) / 100.0}]
     set edge [expr {$ring_left - 0.3}]
+    if {$in_x - 0.18 < $ring_left + 1.0} {
+        error "$name: the row is too short for the transconductor under its centre"
+    }
 
     # UNIT ROW
     foreach finger $row_fingers {
         place ${name}_unit [lindex $finger 0] $row_y
+        record_finger [lindex $finger 0] [expr {$row_y + ($unit_top + $unit_bottom) / 2.0}] [lindex $finger 4]
     }
 
     # Diffusion columns: net and the fingers whose current each one carries
@@ -307,7 +384,7 @@ proc draw_stage {name stage} {
             via 1 {*}$via_box
             paint_rect m2 [expr {$x - $riser_width / 2.0}] [lindex $via_box 1] [expr {$x + $riser_width / 2.0}] [lindex $out_bus 1]
             lappend risers $x
-            record "out_riser $x" m2 $riser_width [dict get $loads $x] $mcon_box $via_box
+            record "out_riser $x" m2 $riser_width [dict get $loads $x] [list mcon $mcon_box via1 $via_box]
         } else {
             lassign [dict get $buses $net] y1 y2
             set strap_width [sized_width [dict get $current ${net}_riser] m1 0.23]
@@ -319,17 +396,11 @@ proc draw_stage {name stage} {
             paint_rect m1 [expr {$x - $strap_width / 2.0}] $y1 [expr {$x + $strap_width / 2.0}] $bottom
             set via_box [list [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]]
             slim_via {*}$via_box
-            record "${net}_riser $x" m1 $strap_width [dict get $loads $x] $mcon_box $via_box
+            record "${net}_riser $x" m1 $strap_width [dict get $loads $x] [list mcon $mcon_box via1 $via_box]
         }
     }
     paint_rect m2 $edge [lindex $out_bus 0] [expr {[tcl::mathfunc::max {*}$risers] + $riser_width / 2.0}] [lindex $out_bus 1]
     record out_bus m2 $out_width 0
-    dict for {net span} $buses {
-        set xs [lmap {x n} $columns {if {$n ne $net} continue; set x}]
-        if {$net eq "a"} {lappend xs [expr {$mt_x + 4.32}]}
-        paint_rect m2 $edge [lindex $span 0] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [lindex $span 1]
-        record ${net}_bus m2 [dict get $widths $net] 0
-    }
 
     # Gate runs up to their tracks, one for each strip
     foreach strip $strips {
@@ -366,65 +437,184 @@ proc draw_stage {name stage} {
     # 15 um from the ring (latch-up rule LU.2)
     set tap_x [expr {$row_right + 0.77}]
     set tap_y [expr {$row_y + ($unit_top + $unit_bottom) / 2.0}]
-    box values ${tap_x}um ${tap_y}um ${tap_x}um ${tap_y}um
-    # The contact's length is taken from a whole number of 0.34 um cut pitches, so that its end
-    # cuts keep 0.12 um of tap beyond them (licon.7)
-    set tap_cuts [expr {int(($finger_width - 0.52) / 0.34 + 1e-6)}]
-    sky130::draw_contact 0 [expr {0.34 * $tap_cuts + 0.12}] 0.06 0.08 0.17 psd psc li vert
-    via mcon [expr {$tap_x - 0.085}] [expr {$tap_y - $finger_width / 2.0 + 0.2}] [expr {$tap_x + 0.085}] [expr {$tap_y + $finger_width / 2.0 - 0.2}]
+    tap_strip $tap_x $tap_y $finger_width
     paint_rect m1 $row_right [expr {$tap_y - $finger_width / 2.0 + 0.14}] [expr {$tap_x + 0.115}] [expr {$tap_y + $finger_width / 2.0 - 0.14}]
 
-    # TRANSCONDUCTOR AND REPLICA
+    # TRANSCONDUCTOR ROW
     place ${name}_transconductor $mt_x $mt_y
-
-    # The generator contacts each gate finger at one end only. A poly bar over each row of pads
-    # drives every finger from both ends, which cuts the gate's poly resistance about fourfold.
-    foreach side {1 -1} {
-        paint_rect poly [expr {$mt_x - 4.635}] [expr {$mt_y + $side * 2.61}] [expr {$mt_x + 4.635}] [expr {$mt_y + $side * 2.94}]
+    set column_top [expr {$mt_y + $mt_half}]
+    set column_bottom [expr {$mt_y - $mt_half}]
+    set mt_groups {}
+    set top_pads {}
+    set index 0
+    foreach role $roles {
+        set x [expr {$mt_x + 0.48 * ($index - ($mt_fingers - 1) / 2.0)}]
+        set side [expr {$index % 2 ? 1 : -1}]
+        set finger_left [lindex $mt_columns $index]
+        set finger_right [lindex $mt_columns [expr {$index + 1}]]
+        record_finger $x $mt_y $role
+        if {$role eq "mt"} {
+            if {$index == 0 || [lindex $roles [expr {$index - 1}]] ne "mt"} {
+                lappend mt_groups [list]
+            }
+            lset mt_groups end [concat [lindex $mt_groups end] [list [list $x $side]]]
+        } else {
+            # The gate pad joins the columns beside it that carry its gate's net
+            set gate_net [expr {$role eq "replica" ? "ib" : "vss"}]
+            foreach column [list $finger_left $finger_right] net [lrange $mt_nets $index [expr {$index + 1}]] {
+                if {$net eq $gate_net} {
+                    pad_strap $column [expr {$mt_y + $side * $mt_half}] [expr {$mt_y + $side * ($mt_half + 0.39)}]
+                }
+            }
+        }
+        incr index
     }
 
-    # Even columns are sources on vss, odd ones drains on a. The inner sources drop into one metal2
-    # plate under the device's lower half, which lands on the vss bar along its width. The two end
-    # columns keep straps of their own, because the plate must stay 0.28 um off the input strap.
-    paint_rect m2 [expr {$mt_x - 3.97}] 0.2 [expr {$mt_x + 3.97}] [expr {$mt_y - 0.35}]
-    via 1 [expr {$mt_x - 3.97}] 0.25 [expr {$mt_x + 3.97}] [expr {$vss_height - 0.25}]
-    for {set k 0} {$k <= 20} {incr k} {
-        set x [expr {$mt_x - 4.8 + 0.48 * $k}]
-        set column_box [list [expr {$x - 0.085}] [expr {$mt_y - 2.3}] [expr {$x + 0.085}] [expr {$mt_y + 2.3}]]
-        if {$k % 2} {
-            set via_box [list [expr {$x - 0.13}] [expr {$mt_y + 0.4}] [expr {$x + 0.13}] [expr {$mt_y + 2.3}]]
-            via 1 {*}$via_box
-            paint_rect m2 [expr {$x - 0.13}] [expr {$mt_y + 0.35}] [expr {$x + 0.13}] [lindex [dict get $buses a] 0]
-            record "transconductor_drain $x" m2 0.26 2 $column_box $via_box
-        } else {
-            set via_box [list [expr {$x - 0.13}] [expr {$mt_y - 2.3}] [expr {$x + 0.13}] [expr {$mt_y - 0.4}]]
-            via 1 {*}$via_box
-            if {$k % 20 == 0} {
-                paint_rect m2 [expr {$x - 0.13}] 0.2 [expr {$x + 0.13}] [expr {$mt_y - 0.35}]
-                via 1 [expr {$x - 0.13}] 0.25 [expr {$x + 0.13}] [expr {$vss_height - 0.25}]
+    # The shorted dummy's two source columns are one metal1 plate, so that the replica's source
+    # reaches the via of the column beside it
+    set shorted [lsearch $roles shorted]
+    paint_rect m1 [expr {[lindex $mt_columns $shorted] - 0.115}] $column_bottom [expr {[lindex $mt_columns [expr {$shorted + 1}]] + 0.115}] $column_top
+
+    # The generator contacts each gate finger at one end only. A poly bar along each pad row of a
+    # half drives every finger of it from both ends, and metal1 joins the half's pads on each row.
+    # The top row's metal1 of both halves rises into one bar over the dummies' pads, which runs on
+    # over the left tap to the input's strap. Metal3 along the top pad row joins the bar again
+    # over every free source column.
+    set feeds {}
+    set bar_low [expr {$mt_y + $mt_half + 0.53}]
+    set bar_high [expr {$mt_y + $mt_half + 0.9}]
+    foreach group $mt_groups {
+        set first [lindex $group 0]
+        set last [lindex $group end]
+        foreach side {1 -1} {
+            set left [expr {[lindex $first 0] - ([lindex $first 1] == $side ? 0.165 : 0.075)}]
+            set right [expr {[lindex $last 0] + ([lindex $last 1] == $side ? 0.165 : 0.075)}]
+            paint_rect poly $left [expr {$mt_y + $side * ($mt_half + 0.11)}] $right [expr {$mt_y + $side * ($mt_half + 0.44)}]
+            set pads [lmap finger $group {if {[lindex $finger 1] != $side} continue; lindex $finger 0}]
+            set outer [expr {$side == 1 ? $bar_high : $mt_y - $mt_half - 0.39}]
+            paint_rect m1 [expr {[lindex $pads 0] - 0.145}] [expr {$mt_y + $side * ($mt_half + 0.16)}] [expr {[lindex $pads end] + 0.145}] $outer
+
+            # A second contact at each finger's bare end between the row's first and last pads, on
+            # one li bar, so that every finger inside the half is contacted at both ends
+            set y1 [expr {$mt_y + $side * ($mt_half + 0.19)}]
+            set y2 [expr {$mt_y + $side * ($mt_half + 0.36)}]
+            paint_rect li [expr {[lindex $pads 0] - 0.165}] $y1 [expr {[lindex $pads end] + 0.165}] $y2
+            foreach finger $group {
+                lassign $finger x pad_side
+                if {$pad_side == $side || $x < [lindex $pads 0] || $x > [lindex $pads end]} continue
+                box values [expr {$x - 0.085}]um [expr {min($y1, $y2)}]um [expr {$x + 0.085}]um [expr {max($y1, $y2)}]um
+                paint pc
+                paint mcon
             }
-            record "transconductor_source $x" m2 0.26 [expr {$k % 20 ? 2 : 1}] $column_box $via_box
+            if {$side == 1} {
+                lappend top_pads [lindex $pads 0] [lindex $pads end]
+            }
+        }
+        # Via stacks over the half's source columns, clear of the drains' risers
+        foreach column $mt_columns net $mt_nets {
+            if {$net eq "vss" && $column > [lindex $first 0] && $column < [lindex $last 0]} {
+                lappend feeds $column
+            }
         }
     }
-    # Gate pads alternate top and bottom; both rows join on the left
-    foreach side {1 -1} {
-        paint_rect m1 [expr {$mt_x - 5.5}] [expr {$mt_y + $side * 2.66}] [expr {$mt_x + 4.705}] [expr {$mt_y + $side * 2.89}]
+    paint_rect m1 [expr {$in_x - 0.18}] $bar_low [expr {[tcl::mathfunc::max {*}$top_pads] + 0.145}] $bar_high
+    via 1 [expr {$in_x - 0.13}] [expr {$bar_low + 0.02}] [expr {$in_x + 0.13}] [expr {$bar_high - 0.02}]
+    set feed_y [expr {$mt_y + $mt_half + 0.3}]
+    foreach x $feeds {
+        via 1 [expr {$x - 0.13}] [expr {$feed_y - 0.16}] [expr {$x + 0.13}] [expr {$feed_y + 0.1}]
+        via 2 [expr {$x - 0.14}] [expr {$feed_y - 0.14}] [expr {$x + 0.14}] [expr {$feed_y + 0.14}]
     }
-    paint_rect m1 [expr {$mt_x - 5.5}] [expr {$mt_y - 2.89}] [expr {$mt_x - 5.14}] [expr {$mt_y + 2.89}]
-    via 1 [expr {$mt_x - 5.45}] [expr {$mt_y - 2.3}] [expr {$mt_x - 5.19}] [expr {$mt_y - 1.0}]
-    set in_x [expr {$mt_x - 5.32}]
-    paint_rect m2 [expr {$in_x - 0.18}] 0 [expr {$in_x + 0.18}] [expr {$mt_y - 1.0}]
+    via 2 [expr {$in_x - 0.14}] [expr {$feed_y - 0.14}] [expr {$in_x + 0.14}] [expr {$feed_y + 0.14}]
+    paint_rect m3 [expr {$in_x - 0.19}] [expr {$feed_y - 0.18}] [expr {[tcl::mathfunc::max {*}$feeds] + 0.19}] [expr {$feed_y + 0.18}]
+    paint_rect m2 [expr {$in_x - 0.18}] 0 [expr {$in_x + 0.18}] [expr {$bar_high + 0.03}]
 
-    place ${name}_replica $mr_x $mt_y
-    set replica_top [expr {$mt_y + 2.345}]
-    paint_rect m1 [expr {$mr_x - 0.335}] [expr {$vss_height - 0.5}] [expr {$mr_x - 0.105}] [expr {$mt_y - 2.655}]
-    paint_rect m1 [expr {$mr_x + 0.105}] $replica_top [expr {$mr_x + 0.335}] [expr {$replica_top + 0.39}]
-    paint_rect m1 [expr {$mr_x - 0.145}] [expr {$replica_top + 0.16}] [expr {$mr_x + 0.335}] [expr {$replica_top + 0.39}]
-    set via_box [list [expr {$mr_x + 0.09}] [expr {$mt_y - 2.4}] [expr {$mr_x + 0.35}] [expr {$mt_y - 1.2}]]
-    via 1 {*}$via_box
-    set ib_x [expr {$mr_x + 0.22}]
-    paint_rect m2 [expr {$ib_x - 0.18}] 0 [expr {$ib_x + 0.18}] [expr {$mt_y - 1.2}]
-    record ib m2 0.36 1 {} $via_box
+    # Columns: drains on a rise to the A bus from the top half; sources on vss drop from the bottom
+    # half into one metal2 plate, which lands on the vss bar along the row and carries the vss
+    # port. The column of each half next to the replica keeps a strap of its own into the plate's
+    # bottom band, because the plate must stay 0.28 um off the ib column's landing between them.
+    # The ib column and its neighbour's via take the lower and upper part of the half, so their
+    # widened metal1 never faces. ib leaves on metal3 under the row to its strap beyond the right
+    # tap.
+    set replica [lsearch $roles replica]
+    set ib_column [lindex $mt_columns [expr {$replica + 1}]]
+    set own_straps [list [lindex $mt_columns [expr {$replica - 1}]] [lindex $mt_columns [expr {$replica + 2}]]]
+    set a_columns {}
+    set plates {}
+    foreach column $mt_columns net $mt_nets index [range 0 $mt_fingers] {
+        if {$index == 0 || $index == $mt_fingers || $column == [lindex $mt_columns $replica]} continue
+        set column_box [list [expr {$column - 0.085}] [expr {$mt_y - $mt_half + 0.2}] [expr {$column + 0.085}] [expr {$mt_y + $mt_half - 0.2}]]
+        set load [expr {([lindex $roles [expr {$index - 1}]] eq "mt") + ([lindex $roles $index] eq "mt")}]
+        switch $net {
+            a {
+                set via_box [list [expr {$column - 0.13}] [expr {$mt_y + 0.4}] [expr {$column + 0.13}] [expr {$mt_y + $mt_half - 0.2}]]
+                via 1 {*}$via_box
+                paint_rect m2 [expr {$column - 0.13}] [expr {$mt_y + 0.35}] [expr {$column + 0.13}] [lindex [dict get $buses a] 0]
+                record "transconductor_drain $column" m2 0.26 $load [list mcon $column_box via1 $via_box]
+                lappend a_columns $column
+            }
+            ib {
+                set ib_y [expr {$mt_y - $mt_half + 0.7}]
+                set via_box [list [expr {$column - 0.13}] [expr {$mt_y - $mt_half + 0.2}] [expr {$column + 0.13}] [expr {$mt_y - 1.45}]]
+                via 1 {*}$via_box
+                via 2 [expr {$column - 0.14}] [expr {$ib_y - 0.14}] [expr {$column + 0.14}] [expr {$ib_y + 0.14}]
+                via 2 [expr {$ib_x - 0.14}] [expr {$ib_y - 0.14}] [expr {$ib_x + 0.14}] [expr {$ib_y + 0.14}]
+                paint_rect m3 [expr {$column - 0.19}] [expr {$ib_y - 0.18}] [expr {$ib_x + 0.19}] [expr {$ib_y + 0.18}]
+                paint_rect m2 [expr {$ib_x - 0.18}] 0 [expr {$ib_x + 0.18}] [expr {$ib_y + 0.19}]
+                record ib m2 0.26 1 [list mcon $column_box via1 $via_box]
+            }
+            vss {
+                set low [expr {$column == [lindex $own_straps 1] ? $mt_y - 1.25 : $mt_y - $mt_half + 0.2}]
+                set via_box [list [expr {$column - 0.13}] $low [expr {$column + 0.13}] [expr {$mt_y - 0.4}]]
+                via 1 {*}$via_box
+                if {$column in $own_straps} {
+                    paint_rect m2 [expr {$column - 0.13}] 0 [expr {$column + 0.13}] [expr {$mt_y - 0.35}]
+                    set load [expr {$load + ($index == $replica - 1 ? 1 : 0)}]
+                } else {
+                    lappend plates $column
+                }
+                record "transconductor_source $column" m2 0.26 $load [list mcon $column_box via1 $via_box]
+            }
+        }
+    }
+    set plate_left [expr {[tcl::mathfunc::min {*}$plates] - 0.13}]
+    set plate_right [expr {[tcl::mathfunc::max {*}$plates] + 0.13}]
+    foreach part [list [lmap x $plates {if {$x > $mt_x} continue; set x}] [lmap x $plates {if {$x < $mt_x} continue; set x}]] {
+        paint_rect m2 [expr {[tcl::mathfunc::min {*}$part] - 0.13}] 0 [expr {[tcl::mathfunc::max {*}$part] + 0.13}] [expr {$mt_y - 0.35}]
+    }
+    paint_rect m2 $plate_left 0 $plate_right $vss_height
+    via 1 $plate_left 0.25 $plate_right [expr {$vss_height - 0.25}]
+
+    # Tap strips beside the end dummies, each dropping on metal1 to the vss bar
+    foreach x [list $tap_left $tap_right] {
+        tap_strip $x $mt_y $mt_width
+        paint_rect m1 [expr {$x - 0.115}] $vss_height [expr {$x + 0.115}] [expr {$mt_y + $mt_half - 0.14}]
+    }
+
+    # BUSES
+    # A and S are fed at the row's centre. Each bus spans its own columns on metal2 with metal3 over
+    # its whole length, and a metal4 strap of the bus's width brings it from its port on the left
+    # edge to a via3 array at the centre. vdump, which only carries the dump current to its supply
+    # branch, stays fed from the left edge on metal2.
+    dict for {net span} $buses {
+        lassign $span y1 y2
+        set xs [lmap {x n} $columns {if {$n ne $net} continue; set x}]
+        if {$net eq "a"} {lappend xs {*}$a_columns}
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
+        if {$net eq "vdump"} {
+            paint_rect m2 $edge $y1 $x2 $y2
+        } else {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
+            paint_rect m2 $x1 $y1 $x2 $y2
+            via 2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+            paint_rect m3 $x1 $y1 $x2 $y2
+            set feed_box [list [expr {$centre - 1.0}] [expr {$y1 + 0.05}] [expr {$centre + 1.0}] [expr {$y2 - 0.05}]]
+            via 3 {*}$feed_box
+            paint_rect m4 $edge $y1 [expr {$centre + 1.0}] $y2
+            record ${net}_shunt m3 [dict get $widths $net] 0 [list via2 [list $x1 $y1 $x2 $y2]]
+            record ${net}_strap m4 [dict get $widths $net] 0
+        }
+        record ${net}_bus m2 [dict get $widths $net] 0
+    }
 
     # vss bar under the transconductor, and the right dummy's drop to it. The bar runs on to the
     # MIM return's spine.
@@ -463,7 +653,9 @@ proc draw_stage {name stage} {
         place $cap $cap_x [expr {$mim_bottom + $mim / 2.0 + 0.2}]
         set tab_x [expr {$x + 1.7}]
         set landing [expr {$mim_bottom - 1.2}]
-        via 2 [expr {$tab_x - 0.15}] [expr {$y1 + 0.05}] [expr {$tab_x + 0.15}] [expr {$y2 - 0.05}]
+        if {$net ne "cas"} {
+            via 2 [expr {$tab_x - 0.15}] [expr {$y1 + 0.05}] [expr {$tab_x + 0.15}] [expr {$y2 - 0.05}]
+        }
         paint_rect m3 [expr {$tab_x - 0.2}] $y1 [expr {$tab_x + 0.2}] $landing
         via 3 [expr {$tab_x - 0.2}] [expr {$landing - 0.4}] [expr {$tab_x + 0.2}] $landing
         paint_rect m4 [expr {$tab_x - 0.3}] [expr {$landing - 0.45}] [expr {$tab_x + 0.3}] [expr {$mim_bottom + 2.0}]
@@ -479,9 +671,17 @@ proc draw_stage {name stage} {
         set x [expr {$x + $mim + 1.86 + 2.0}]
         set resistor_x [expr {$resistor_x + 2.5}]
     }
+    # The cascode gate's track carries metal3 along its whole length, so that the far units' gates
+    # see its MIM through a fraction of an ohm
     dict for {net ends} $track_ends {
         lassign [dict get $tracks $net] y1 y2
-        paint_rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] $y1 [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] $y2
+        set x1 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+        paint_rect m2 $x1 $y1 $x2 $y2
+        if {$net eq "cas"} {
+            via 2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+            paint_rect m3 $x1 $y1 $x2 $y2
+        }
     }
 
     # MIM RETURN
@@ -508,16 +708,31 @@ proc draw_stage {name stage} {
     }
 
     # PORTS
-    foreach net {a s vdump out} {
+    foreach net {vdump out} {
         lassign [dict get [dict merge $buses [list out $out_bus]] $net] y1 y2
         pin $net metal2 $edge $y1 [expr {$edge + 0.5}] $y2
     }
+    foreach net {a s} {
+        lassign [dict get $buses $net] y1 y2
+        pin $net metal4 $edge $y1 [expr {$edge + 0.5}] $y2
+    }
     pin in metal2 [expr {$in_x - 0.18}] 0 [expr {$in_x + 0.18}] 0.5
     pin ib metal2 [expr {$ib_x - 0.18}] 0 [expr {$ib_x + 0.18}] 0.5
-    pin vss metal1 [expr {$mt_x - 3.97}] 0 [expr {$mt_x + 3.97}] 0.5
+    pin vss metal2 $plate_left 0 $plate_right 0.5
 
     close $record_stream
+    close $finger_stream
     gds write build/layout/$name.gds
+}
+
+# A p-tap strip on li and metal1, as long as a finger of the given width. The contact's length is
+# taken from a whole number of 0.34 um cut pitches, so that its end cuts keep 0.12 um of tap beyond
+# them (licon.7).
+proc tap_strip {x y width} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    set cuts [expr {int(($width - 0.52) / 0.34 + 1e-6)}]
+    sky130::draw_contact 0 [expr {0.34 * $cuts + 0.12}] 0.06 0.08 0.17 psd psc li vert
+    via mcon [expr {$x - 0.085}] [expr {$y - $width / 2.0 + 0.2}] [expr {$x + 0.085}] [expr {$y + $width / 2.0 - 0.2}]
 }
 
 file mkdir build/layout

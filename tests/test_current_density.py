@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write_wrdata
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import current_density  # noqa: E402
 
@@ -26,10 +28,20 @@ LAYER met2
   DCCURRENTDENSITY AVERAGE 2.8 ; # mA/um
 END met2
 
+LAYER via2
+  TYPE CUT ;
+  DCCURRENTDENSITY AVERAGE 0.48 ; # mA per via
+END via2
+
 LAYER met3
   TYPE ROUTING ;
   DCCURRENTDENSITY AVERAGE 6.8 ; # mA/um
 END met3
+
+LAYER met4
+  TYPE ROUTING ;
+  DCCURRENTDENSITY AVERAGE 6.8 ; # mA/um
+END met4
 """
 
 # device: fingers and current in mA at codes 0 and 31
@@ -56,9 +68,9 @@ def write_layout(folder, out_bus_width=1.5, table_ma=2.5, mcon_cuts=2, via_cuts=
     folder.mkdir(parents=True, exist_ok=True)
     for cell in current_density.CELLS:
         rows = [
-            "conductor,layer,width_um,units,table_ma,mcon_box,via1_box",
-            f"out_bus,m2,{out_bus_width},0,{table_ma},,",
-            f"out_riser 1.000,m2,0.26,2,0.5,{RISER_MCON},{RISER_VIA}",
+            "conductor,layer,width_um,units,table_ma,mcon_box,via1_box,via2_box",
+            f"out_bus,m2,{out_bus_width},0,{table_ma},,,",
+            f"out_riser 1.000,m2,0.26,2,0.5,{RISER_MCON},{RISER_VIA},",
         ]
         (folder / f"{cell}.conductors").write_text("\n".join(rows) + "\n")
         write_cut_gds(folder / f"{cell}.gds", mcon_cuts, via_cuts)
@@ -75,10 +87,23 @@ def write_currents(folder, corners=current_density.CORNERS, devices=DEVICES):
         (folder / corner / "currents.csv").write_text("\n".join(lines) + "\n")
 
 
-def run(tmp_path, capsys):
+def write_mirror(folder, signed_ma=2.5, stressed_ma=2.45, corners=current_density.CORNERS):
+    """Transconductor currents of the mirror runs of both views for every core."""
+    for cell in current_density.CELLS:
+        for view, value in (("signed", signed_ma), ("stressed", stressed_ma)):
+            for corner in corners:
+                write_wrdata(folder / f"{cell}_{view}" / corner / "mirror.dat", ("vsup", [1.8]),
+                             {"mt_ma": [value], "mr_ma": [0.125], "ratio": [value / 0.125]})
+
+
+def run(tmp_path, capsys, mirror=True):
     (tmp_path / "tech.lef").write_text(LEF)
+    if mirror:
+        write_mirror(tmp_path / "mirror")
     status = current_density.main(["--layout", str(tmp_path / "layout"), "--currents", str(tmp_path / "currents"),
-                                   "--lef", str(tmp_path / "tech.lef")])
+                                   "--lef", str(tmp_path / "tech.lef"),
+                                   "--mirror-signed", str(tmp_path / "mirror" / "{cell}_signed"),
+                                   "--mirror-stressed", str(tmp_path / "mirror" / "{cell}_stressed")])
     return status, capsys.readouterr().out
 
 
@@ -99,7 +124,8 @@ def test_known_case_passes(tmp_path, capsys):
 
 def test_limits_come_from_the_lef(tmp_path):
     (tmp_path / "tech.lef").write_text(LEF)
-    assert current_density.lef_limits(tmp_path / "tech.lef") == {"m1": 2.8, "m2": 2.8, "m3": 6.8, "mcon": 0.36, "via1": 0.29}
+    assert current_density.lef_limits(tmp_path / "tech.lef") == {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "mcon": 0.36,
+                                                                   "via1": 0.29, "via2": 0.48}
 
 
 # FAILURES
@@ -159,3 +185,60 @@ def test_switch_riser_takes_one_finger_of_a_two_finger_unit(tmp_path, capsys):
     assert status == 0, out
     riser = next(line for line in out.splitlines() if line.startswith("vga1  out_riser") and " via1 " in line)
     assert "0.300" in riser and "0.150" in riser
+
+
+# STRESSED VIEW
+
+def test_stressed_view_sets_the_worst_when_larger(tmp_path, capsys):
+    # the transconductor runs 10% high with the drawn sa and sb, so the out bus carries 2.497 mA
+    write_layout(tmp_path / "layout", table_ma=2.6)
+    write_currents(tmp_path / "currents")
+    (tmp_path / "tech.lef").write_text(LEF)
+    write_mirror(tmp_path / "mirror", signed_ma=2.5, stressed_ma=2.75)
+    status = current_density.main(["--layout", str(tmp_path / "layout"), "--currents", str(tmp_path / "currents"),
+                                   "--lef", str(tmp_path / "tech.lef"),
+                                   "--mirror-signed", str(tmp_path / "mirror" / "{cell}_signed"),
+                                   "--mirror-stressed", str(tmp_path / "mirror" / "{cell}_stressed")])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    line = next(line for line in out.splitlines() if line.startswith("vga1  out_bus"))
+    assert "2.497" in line and "stressed" in line
+
+
+def test_signed_off_view_sets_the_worst_when_larger(tmp_path, capsys):
+    write_layout(tmp_path / "layout")
+    write_currents(tmp_path / "currents")
+    status, out = run(tmp_path, capsys)
+    assert status == 0, out
+    line = next(line for line in out.splitlines() if line.startswith("vga1  out_bus"))
+    assert "2.270" in line and "signed-off" in line
+    assert "vga1 transconductor current, stressed over signed-off: tt 0.980" in out
+
+
+def test_replica_current_is_not_scaled():
+    devices = current_density.stressed_devices({"mt": 2.0, "mr": 0.1, "mc": 1.0}, 1.5)
+    assert devices == {"mt": 3.0, "mr": 0.1, "mc": 1.5}
+
+
+def test_missing_mirror_run_fails(tmp_path, capsys):
+    write_layout(tmp_path / "layout")
+    write_currents(tmp_path / "currents")
+    status, out = run(tmp_path, capsys, mirror=False)
+    assert status == 1
+    assert "vga1 mirror run:" in out and "mirror.dat" in out
+
+
+def test_dead_reference_in_a_mirror_run_fails(tmp_path, capsys):
+    write_layout(tmp_path / "layout")
+    write_currents(tmp_path / "currents")
+    (tmp_path / "tech.lef").write_text(LEF)
+    write_mirror(tmp_path / "mirror")
+    write_wrdata(tmp_path / "mirror" / "vga2_stressed" / "ss_cold" / "mirror.dat", ("vsup", [1.8]),
+                 {"mt_ma": [1e-6], "mr_ma": [1e-9], "ratio": [1000.0]})
+    status = current_density.main(["--layout", str(tmp_path / "layout"), "--currents", str(tmp_path / "currents"),
+                                   "--lef", str(tmp_path / "tech.lef"),
+                                   "--mirror-signed", str(tmp_path / "mirror" / "{cell}_signed"),
+                                   "--mirror-stressed", str(tmp_path / "mirror" / "{cell}_stressed")])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "vga2 mirror run:" in out and "ss_cold/mirror.dat: transconductor at 1e-06 mA, 1000.0 times its replica" in out

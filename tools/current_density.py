@@ -12,8 +12,13 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_lowrc_hot"]
 CODES = [0, 31]
 CELLS = ["vga1", "vga2"]
 TECHLEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-LEF_LAYERS = {"m1": "met1", "m2": "met2", "m3": "met3", "mcon": "mcon", "via1": "via"}
-CUT_LAYERS = {"mcon": (67, 44), "via1": (68, 44)}
+LEF_LAYERS = {"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "mcon": "mcon", "via1": "via", "via2": "via2"}
+CUT_LAYERS = {"mcon": (67, 44), "via1": (68, 44), "via2": (69, 44)}
+CUT_LEVELS = ("mcon", "via1", "via2")
+REFERENCE_SET = {"mr", "mroff"}  # set by the reference alone, so the stress of the core does not move them
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
+from common import Table  # noqa: E402
 
 
 # LIMITS
@@ -69,6 +74,10 @@ def conductor_current(kind, units, devices, fingers, cell):
     sums = {
         "a_bus": lambda: get("mt"),
         "s_bus": lambda: sum(devices[name] for name in switches),
+        "a_shunt": lambda: sum(devices[name] for name in switches),
+        "s_shunt": lambda: sum(devices[name] for name in switches),
+        "a_strap": lambda: sum(devices[name] for name in switches),
+        "s_strap": lambda: sum(devices[name] for name in switches),
         "vdump_bus": lambda: get("md"),
         "out_bus": lambda: get("mc") + sum(devices[name] for name in switches),
         "vss_bar": lambda: get("mt") + get("mr"),
@@ -83,6 +92,45 @@ def conductor_current(kind, units, devices, fingers, cell):
     if kind not in sums:
         raise KeyError(f"{cell} conductor {kind}")
     return sums[kind]()
+
+
+# STRESSED VIEW
+# Every DC current of a core passes its transconductor, whose share of the replica's current moves
+# with the stress model. The stressed view's device currents are the signed-off view's scaled by
+# the transconductor's current in the mirror runs of both views at the same corner.
+
+# A dead reference or a failed operating point leaves the ratio far from the designed 20
+MIRROR_RATIO_WINDOW = (10.0, 40.0)
+
+
+def read_mirror(folder):
+    """Transconductor current in mA at each locked corner of one mirror run."""
+    values, missing = {}, []
+    for corner in CORNERS:
+        path = Path(folder) / corner / "mirror.dat"
+        try:
+            table = Table(path)
+            current, ratio = table.scalar("mt_ma"), table.scalar("ratio")
+        except (OSError, ValueError, KeyError) as error:
+            missing.append(f"{path}: {error}")
+            continue
+        if not (current > 0 and MIRROR_RATIO_WINDOW[0] <= ratio <= MIRROR_RATIO_WINDOW[1]):
+            missing.append(f"{path}: transconductor at {current} mA, {ratio} times its replica")
+            continue
+        values[corner] = current
+    return values, missing
+
+
+def stress_factors(signed_folder, stressed_folder):
+    """Stressed over signed-off transconductor current at each corner, and what could not be read."""
+    signed, missing = read_mirror(signed_folder)
+    stressed, more = read_mirror(stressed_folder)
+    factors = {corner: stressed[corner] / signed[corner] for corner in CORNERS if corner in signed and corner in stressed}
+    return factors, missing + more
+
+
+def stressed_devices(devices, factor):
+    return {name: value if name in REFERENCE_SET else value * factor for name, value in devices.items()}
 
 
 # DRAWN CONDUCTORS
@@ -124,7 +172,7 @@ def cut_counter(gds):
 
 # CHECK
 
-def check(layout_folder, currents_folder, lef):
+def check(layout_folder, currents_folder, lef, mirror_signed, mirror_stressed):
     limits = lef_limits(lef)
     currents, fingers, missing = read_currents(currents_folder)
     lines, failures = [], list(missing)
@@ -132,8 +180,10 @@ def check(layout_folder, currents_folder, lef):
     for cell in CELLS:
         conductors = read_conductors(Path(layout_folder) / f"{cell}.conductors")
         count = cut_counter(Path(layout_folder) / f"{cell}.gds")
+        factors, unread = stress_factors(mirror_signed.format(cell=cell), mirror_stressed.format(cell=cell))
+        failures += [f"{cell} mirror run: {text}" for text in unread]
 
-        # Worst over corners and codes for every drawn piece
+        # Worst over both views, corners and codes for every drawn piece
         worst = {}
         for row in conductors:
             name = row["conductor"]
@@ -142,13 +192,17 @@ def check(layout_folder, currents_folder, lef):
             for corner in CORNERS:
                 for code in CODES:
                     devices = {key[3]: value for key, value in currents.items() if key[:3] == (corner, code, cell)}
-                    try:
-                        value = conductor_current(kind, units, devices, fingers, cell)
-                    except KeyError as error:
-                        failures.append(f"{cell} {name}: no current for {error.args[0]} at {corner}, code {code}")
-                        continue
-                    if name not in worst or value > worst[name][0]:
-                        worst[name] = (value, f"{corner} code {code}")
+                    views = [("signed-off", devices)]
+                    if corner in factors:
+                        views.append(("stressed", stressed_devices(devices, factors[corner])))
+                    for view, values in views:
+                        try:
+                            value = conductor_current(kind, units, values, fingers, cell)
+                        except KeyError as error:
+                            failures.append(f"{cell} {name}: no current for {error.args[0]} at {corner}, code {code}")
+                            break
+                        if name not in worst or value > worst[name][0]:
+                            worst[name] = (value, f"{corner} code {code}, {view}")
 
         # One line for each kind of conductor, at its most loaded piece
         kinds = {}
@@ -162,8 +216,8 @@ def check(layout_folder, currents_folder, lef):
                 failures.append(f"{cell} {row['conductor']}: {current:.3f} mA simulated at {where} "
                                 f"is above the layout table's {table:.3f} mA")
             checks = [(row["layer"], float(row["width_um"]), "um")]
-            for level in ("mcon", "via1"):
-                bounds = box(row[f"{level}_box"])
+            for level in CUT_LEVELS:
+                bounds = box(row.get(f"{level}_box") or "")
                 if bounds:
                     checks.append((level, count(level, bounds), "cuts"))
             for layer, amount, unit in checks:
@@ -178,12 +232,16 @@ def check(layout_folder, currents_folder, lef):
             if density > limit:
                 failures.append(f"{cell_name} {kind} on {layer}: {density:.3f} against a limit of {limit}")
 
-    print(f"{'core':5} {'conductor':22} {'layer':6} {'mA':>6} {'worst at':20} {'size':>10} {'density':>9} {'limit':>6}")
+    for cell in CELLS:
+        factors, _ = stress_factors(mirror_signed.format(cell=cell), mirror_stressed.format(cell=cell))
+        shown = ", ".join(f"{corner} {factors[corner]:.3f}" for corner in CORNERS if corner in factors)
+        print(f"{cell} transconductor current, stressed over signed-off: {shown}")
+    print(f"{'core':5} {'conductor':22} {'layer':6} {'mA':>6} {'worst at':34} {'size':>10} {'density':>9} {'limit':>6}")
     for cell, kind, layer, current, where, amount, unit, density, limit in lines:
         size = f"{amount:.2f} um" if unit == "um" else f"{amount} cuts"
         per = "mA/um" if unit == "um" else "mA/cut"
         flag = "" if density <= limit else "  OVER"
-        print(f"{cell:5} {kind:22} {layer:6} {current:6.3f} {where:20} {size:>10} {density:9.3f} {limit:6.2f} {per}{flag}")
+        print(f"{cell:5} {kind:22} {layer:6} {current:6.3f} {where:34} {size:>10} {density:9.3f} {limit:6.2f} {per}{flag}")
     for failure in failures:
         print(f"FAIL {failure}")
     return 1 if failures else 0
@@ -195,13 +253,17 @@ def main(argv=None):
     parser.add_argument("--currents", type=Path, default=Path("build/signoff/aquastep.sim.currents/spec/currents"),
                         help="folder with a CORNER/currents.csv for every locked corner")
     parser.add_argument("--lef", type=Path, help="technology LEF (default: the kit's, under PDK_ROOT)")
+    parser.add_argument("--mirror-signed", default="build/signoff/mirror_{cell}_signed/spec/mirror",
+                        help="folder with a CORNER/mirror.dat for every locked corner, signed-off view ({cell} is replaced)")
+    parser.add_argument("--mirror-stressed", default="build/signoff/mirror_{cell}/spec/mirror",
+                        help="the same for the view with the drawn sa and sb")
     args = parser.parse_args(argv)
     lef = args.lef
     if lef is None:
         if not os.environ.get("PDK_ROOT"):
             raise SystemExit("current-density: PDK_ROOT is not set")
         lef = Path(os.environ["PDK_ROOT"]) / TECHLEF
-    return check(args.layout, args.currents, lef)
+    return check(args.layout, args.currents, lef, args.mirror_signed, args.mirror_stressed)
 
 
 if __name__ == "__main__":

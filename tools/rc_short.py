@@ -7,7 +7,9 @@ from collections import Counter
 from pathlib import Path
 
 RESISTOR = re.compile(r"^(Rw\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$")
+TRANSISTOR = re.compile(r"^X\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__[np]fet\w*\b", re.IGNORECASE)
 SHORT_OHM = "1m"
+CONTACTS = "contacts"  # the copy with every transistor's source and drain contact resistance shorted
 
 
 def net_of(node):
@@ -35,6 +37,27 @@ def shorted(lines, net):
         out.append(line)
     if not count:
         raise SystemExit(f"rc-short: no wire resistor of net {net}")
+    return out, count
+
+
+def shorted_contacts(lines):
+    """The netlist with every wire resistor that ends on a transistor's source or drain set to
+    1 mohm: the contact, li and diffusion resistance of each finger, which sits in series with
+    its terminal alone."""
+    terminals = set()
+    for line in lines:
+        match = TRANSISTOR.match(line)
+        if match:
+            terminals.update(match.groups())
+    out, count = [], 0
+    for line in lines:
+        match = RESISTOR.match(line)
+        if match and (match.group(2) in terminals or match.group(3) in terminals):
+            line = f"{match.group(1)} {match.group(2)} {match.group(3)} {SHORT_OHM}{match.group(5)}"
+            count += 1
+        out.append(line)
+    if not count:
+        raise SystemExit("rc-short: no wire resistor ends on a transistor's source or drain")
     return out, count
 
 
@@ -68,6 +91,11 @@ def main(argv=None):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(every) + "\n")
     print(f"all: every wire resistor shorted in {target}")
+    contacts, count = shorted_contacts(lines)
+    target = args.out / CONTACTS / args.netlist.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(contacts) + "\n")
+    print(f"{CONTACTS}: {count} wire resistors at transistors' sources and drains shorted in {target}")
     return 0
 
 

@@ -6,6 +6,8 @@ S {}
 E {}
 T {replica, 1/20 of XMt} -440 80 0 0 0.2 0.2 {}
 T {125 uA gives 2.5 mA} -440 100 0 0 0.2 0.2 {}
+T {off dummy that closes the replica's drain} -440 280 0 0 0.2 0.2 {}
+T {in the transconductor's drawn row} -440 300 0 0 0.2 0.2 {}
 T {transconductor, 2.5 mA} -60 80 0 0 0.2 0.2 {}
 T {main cascode, 2 units} -250 -175 0 0 0.2 0.2 {}
 T {dump device, 22 units} 380 -175 0 0 0.2 0.2 {}
@@ -805,3 +807,21 @@ C {devices/lab_pin.sym} 3590 -680 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -750 0 0 {name=l93 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 800 -610 0 0 {name=l94 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 940 -20 0 1 {name=l95 sig_type=std_logic lab=s}
+C {sky130_fd_pr/nfet_01v8.sym} -360 200 0 0 {name=Mroff
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 170 0 1 {name=l_roff_d sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -380 200 0 0 {name=l_roff_g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -340 230 0 1 {name=l_roff_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -340 200 0 1 {name=l_roff_b sig_type=std_logic lab=vss}

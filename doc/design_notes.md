@@ -956,3 +956,200 @@ No block stops working at any corner. The supply guards come close at one corner
 C at 85 C and 1.9 V: the IP draws 19.20 mA against the 19.95 mA top of its window (1.5 times
 13.3 mA), and VGA1's stage bench 14.59 mA against 14.70 mA. A little more current there would make
 those benches print no figure. We leave the windows as they are and record the margin here.
+
+## Cores fed at their centre
+
+Both cores were drawn again to answer the design review's findings on the fit for silicon (Design
+review of the Aquastep plan, section "Review of the fit for silicon", V4 to V6 and its lesser
+remarks). The notes below supersede the stress run and the RC run under "Drawn cores fit for
+silicon" for today's drawing. Every run named here was made on 2026-12-20 on the working tree of
+branch cores on 39b3b20. "End-fed" names the drawing of 39b3b20, run from a clean export of it with
+today's `make rc` target and comparison script.
+
+### What was drawn
+- The transconductor and its replica share one row of 25 fingers of 5/0.15 um in one diffusion:
+  an end dummy, ten transconductor fingers, a dummy with every terminal on vss, the replica, an off
+  dummy, ten transconductor fingers and an end dummy. The replica sits at the row's centre, which
+  is also the transconductor's centroid, and keeps the schematic's 20:1 ratio. The off dummy closes
+  the replica's drain column, with its drain on ib and its gate and source on vss. LVS sees it as a real
+  device, so both schematics gained `Mroff` (W 5 um, L 0.15 um, off) and nothing else.
+- The row sits under the unit row's centre, with a p-tap strip beyond each end dummy. Every
+  transconductor finger is contacted at both ends except the four next to a dummy's pad, its gate
+  runs on one metal1 bar over the dummies' pads from the input's strap on the left and on metal3
+  over its free source columns, and ib leaves on metal3 under the row to a strap right of it.
+- The sources drop into one metal2 plate that lands on the vss bar along the row, and the vss port
+  is on that plate on metal2, so every port but A and S is now on metal2.
+- A and S are fed at the row's centre. Each bus spans its own columns on metal2 with metal3 along
+  its whole length, and a metal4 strap of the bus's width runs from the port on the left edge to a
+  via3 array at the centre. The A and S ports are therefore on metal4. Both buses are 2.0 um wide.
+  vdump and out stay fed from the left edge.
+- The cascode gate's track is 1.0 um wide with metal3 along it.
+- VGA1's row is, by strips, Mc 4, G1, {Md, Mc}, G0, Mc, {Mc, Md}, G1, Mc 4. Md is split into two
+  3 um fingers, each paired with half of an Mc unit in a strip either side of the centre, as VGA2
+  pairs them. G0 stays one whole strip beside the centre. The stage table now names a strip's two
+  fingers when they belong to different groups, and checks every group's finger count against its
+  unit count, so a new count or width in the table draws without other edits.
+- The cores are 85.89 by 52.06 um (VGA1) and 112.15 by 51.33 um (VGA2). Their pictures in
+  `doc/img` were drawn again by `make layout-png`.
+
+A replica four fingers from the row's end would match the mean of the transconductor's stress to
+0.1% (a plain ngspice deck of the kit's model at tt with the drain at 0.9 V, not kept), but it would
+sit about 3 um off the transconductor's centroid, so we kept the centre.
+
+### Failures met and fixed
+- Seen: in the first centre-fed drawing, `make rc` read the transconductor's gate (in) and vss
+  costing 0.45 and 0.43 dB of VGA1's gain in the RC view, against 0.19 and 0.22 dB end-fed.
+  Cause for the gate: it reached each half through one via1 and one via2 cut. Fix: the metal1 gate
+  bar over the dummies' pads, a via stack over every free source column and the second contacts,
+  after which the gate costs 0.33 dB. Not fixed: vss still costs 0.43 dB. Joining the two source
+  plates under one port across the row did not move it, and we have not found where it lies.
+- Seen: the second contacts on the transconductor's gate broke met1.2 64 times in each core. Cause:
+  the kit's mcon helper paints its own metal1 enclosure, which came within 0.13 um of the source
+  columns. Fix: the extra mcons are painted alone inside the gate's metal1 bar.
+- Seen: the planted dump-source fault's text said every dump unit sat on S. Cause: a strip's shared
+  column takes the source of its first finger, so in a {Mc, Md} strip the dump finger stays on A.
+  Fix: the text now says that every strip that begins with a dump finger moves to S. Both planted
+  faults were rebased onto the new files and are still caught by LVS.
+- Seen: Magic's extraction of 30 um of 2 um metal3 over field reads 3.37 fF, where the wire
+  estimate said 2.5 fF for the same wire. The A and S wires now leave the core on metal4, so the
+  estimate was made again for 30 um of 2 um metal4 over field, which Magic's extraction of such a
+  wire alone reads as 2.85 fF (ext2spice with cthresh 0). The floorplan's lengths are as
+  before, because the ports stay on the left edge.
+
+### Stress run (`make stress`)
+`tools/stress_netlist.py` measures every gate's distance to both ends of its diffusion on the GDS
+and writes a copy of the extracted netlist with sa and sb on every transistor that carries current.
+The layout script records which device each finger belongs to, and the tool finds each extracted
+transistor's device from its nets. Every unit finger of both cores measures 0.29 and 0.73 um. The
+transconductor's fingers measure 0.79 to 5.11 um to their nearer end and 7.03 to 11.35 um to their
+farther end, and the replica 6.07 um to both. The dummies whose terminals are all on vss carry no
+current and keep their extracted lines. The stage bench runs on both views at tt, and a mirror
+bench (`benches/vga1_mirror.sp`, `benches/vga2_mirror.sp`) reads the transconductor's DC current
+as the core's vss current less its ib current, at the stage's highest code and at every locked
+corner.
+
+| Stage, tt | Signed-off | With sa and sb | Change |
+|---|---|---|---|
+| VGA1 stage bench supply (mA) | 9.658 | 9.604 | -0.054 |
+| VGA1 transconductor (mA) | 2.694 | 2.639 | -2.0% |
+| VGA1 transconductor over replica | 21.42 | 20.97 | -2.1% |
+| VGA1 gain at code 3 (dB) | 21.346 | 21.248 | -0.098 |
+| VGA1 steps at 2.44 GHz (dB) | 0.1568, 0.1330, 0.1188 | 0.1566, 0.1329, 0.1186 | -0.1% each |
+| VGA1 phase spread (deg) | 0.630 | 0.631 | +0.001 |
+| VGA2 stage bench supply (mA) | 9.209 | 9.160 | -0.049 |
+| VGA2 transconductor (mA) | 2.626 | 2.574 | -2.0% |
+| VGA2 transconductor over replica | 20.88 | 20.46 | -2.0% |
+| VGA2 gain at code 7 (dB) | 6.775 | 6.678 | -0.097 |
+| VGA2 steps at 2.44 GHz (dB) | 8.703 falling to 0.624 | 8.704 falling to 0.624 | 0.0% |
+| VGA2 phase spread (deg) | 1.161 | 1.202 | +0.042 |
+
+Each code's phase against the reference code moves by at most 0.002 deg in VGA1 and 0.062 deg in
+VGA2 (code 0). The transconductor's current with sa and sb over its signed-off current is 0.980,
+0.980, 0.972, 0.978 and 0.983 in VGA1 and 0.980, 0.980, 0.973, 0.979 and 0.983 in VGA2 at tt,
+ss_hot, ss_cold, ff_cold and ss_lowrc_hot. The mirror ratio with stress therefore lies within 1.7 to
+2.8% of the signed-off one, where the review found the lone replica 43 to 45% above it. The ratio
+itself reads 21.4 in VGA1 and 20.9 in VGA2 rather than 20 at tt in both views, because the
+transconductor's drain sits 0.13 and 0.08 V above the replica's (VGA1 reads 26.3 at ff_cold, with
+0.31 V).
+
+### RC run (`make rc`)
+`make rc` runs the stage bench on the capacitance-only view and on the view extracted with wire
+resistance at the five locked corners, and takes each code's phase against the reference code at
+every frequency of the band, RC less capacitance-only. The table gives the largest magnitude, in
+degrees, always at code 0. "Contacts shorted" is the RC view with every wire resistor that ends on a
+transistor's source or drain set to 1 mohm, written by `tools/rc_short.py`.
+
+| Core | Drawing | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|---|
+| VGA1 | end-fed | 0.230 | 0.229 | 0.213 | 0.247 | 0.274 |
+| VGA1 | attempt 1 | 0.221 | 0.231 | 0.220 | 0.278 | 0.275 |
+| VGA1 | attempt 2 | 0.201 | 0.213 | 0.203 | 0.252 | 0.258 |
+| VGA1 | attempt 3, today's | 0.197 | 0.205 | 0.196 | 0.244 | 0.249 |
+| VGA1 | end-fed, contacts shorted | 0.061 | 0.067 | 0.060 | 0.083 | 0.083 |
+| VGA1 | today's, contacts shorted | 0.054 | 0.075 | 0.063 | 0.081 | 0.103 |
+| VGA2 | end-fed | 0.747 | 0.614 | 0.600 | 1.111 | 0.908 |
+| VGA2 | attempt 1 | 0.980 | 0.823 | 0.829 | 1.426 | 1.189 |
+| VGA2 | attempt 2 | 1.023 | 0.871 | 0.883 | 1.444 | 1.222 |
+| VGA2 | attempt 3, today's | 0.985 | 0.822 | 0.843 | 1.393 | 1.174 |
+| VGA2 | end-fed, contacts shorted | 0.191 | 0.203 | 0.173 | 0.275 | 0.266 |
+| VGA2 | today's, contacts shorted | 0.201 | 0.266 | 0.215 | 0.278 | 0.311 |
+
+The attempts:
+1. A and S fed at the row's centre on metal3 straps from the left edge, with the transconductor
+   and replica row, the taps and VGA1's split Md. Worst: VGA2 1.426 deg at ff_cold.
+2. One vss plate with its port across the row, the gate bar over the dummies' pads, metal3 along
+   the A and S buses with metal4 straps to the centre, 2.0 um buses and a 1.0 um cascode track
+   with metal3 along it. Worst: VGA2 1.444 deg at ff_cold.
+3. A second contact at the bare end of every transconductor finger. Worst: VGA2 1.392 deg at
+   ff_cold, 1.393 deg after the metal4 wire estimate. This drawing stands.
+
+The target of 0.3 deg is met in VGA1 (0.249 deg at ss_lowrc_hot) and missed in VGA2 (1.393 deg at
+ff_cold).
+
+Cause, net by net. At tt the one-net trace of VGA2 reads 0.985 deg with nothing shorted, 0.439 with
+A shorted, 0.721 with in, 0.730 with vss, 0.775 with cas and 0.814 with out, and 1.205 with S
+shorted. Those figures include each net's contacts. With only the contacts shorted it reads 0.201
+deg, and the end-fed drawing 0.191 deg, so the bus resistance that the centre feed removes was never
+the cause. The RC view puts each finger's contacts in series with its terminal, 185 ohm for each
+licon on diffusion in the kit's Magic technology, which makes about 150 ohm between a 1.2 um unit's
+source column and each of its fingers. Shorting the contacts of one net at a time by hand on the
+same RC netlist at ff_cold put most of it on A (1.392 to 0.743 deg, the cascodes' sources) and vss
+(to 1.008 deg, the transconductor's sources). That resistance degenerates every cascode alike, so
+node A's conductance falls against its capacitance, most at code 0 where only Mc and Md conduct,
+and we expect the effect to grow with the capacitance at A. The C-only netlists hold 52.0 fF of
+wiring at A and 24.0 fF at S against 41.2 and 17.5 fF end-fed, and 6.5 fF from A to in against
+3.3 fF. We take that to be why today's drawing reads more than the end-fed one although its routing
+resistance is lower, but we have not shown it by a run.
+
+Note that the kit's nfet_01v8_lvt model already carries rdsw = 103.65 ohm um of source and drain
+resistance, so the RC view may count part of the contacts twice; we have not settled this. Not done: a drawing with less capacitance at A and S (narrower buses, no metal4 over
+them, the gate feed further from A), which this analysis points to, because three attempts were
+spent. LM was not chosen on the RC view.
+
+### Current density (`make current-density`)
+The run takes each conductor's current from the chain's operating point on the schematics at the
+five locked corners and codes 0 and 31, and also scales every core device's current by the
+transconductor's stressed over signed-off current from the mirror runs, keeping the replica's. The
+signed-off view sets every worst, because the stressed transconductor runs 1.7 to 2.8% lower. Every
+conductor is within its limit and below the layout's table. The most loaded lines:
+
+| Core | Conductor | Current (mA) | Worst at | Size | Density | Limit |
+|---|---|---|---|---|---|---|
+| VGA1 | out bus, metal2 | 3.118 | ss_lowrc_hot, code 31 | 1.35 um | 2.309 mA/um | 2.8 mA/um |
+| VGA1 | vss bar, metal1 | 3.529 | ss_lowrc_hot, code 31 | 1.53 um | 2.307 mA/um | 2.8 mA/um |
+| VGA1 | A bus, metal2 | 3.360 | ss_lowrc_hot, code 31 | 2.00 um | 1.680 mA/um | 2.8 mA/um |
+| VGA1 | out and vdump risers, via1 | 0.152 | ss_lowrc_hot, code 0 | 1 cut | 0.152 mA/cut | 0.29 mA/cut |
+| VGA2 | vss bar, metal1 | 3.459 | ss_lowrc_hot, code 31 | 1.50 um | 2.306 mA/um | 2.8 mA/um |
+| VGA2 | vdump bus, metal2 | 2.882 | ss_lowrc_hot, code 0 | 1.25 um | 2.306 mA/um | 2.8 mA/um |
+| VGA2 | out bus, metal2 | 1.830 | ss_lowrc_hot, code 31 | 0.80 um | 2.288 mA/um | 2.8 mA/um |
+| VGA2 | A and S metal4 straps | 1.706 | ff_cold, code 31 | 2.00 um | 0.853 mA/um | 6.8 mA/um |
+| both | transconductor drain column, via1 | 0.336 | ss_lowrc_hot, code 31 | 6 cuts | 0.056 mA/cut | 0.29 mA/cut |
+
+### G0's gradient error
+G0's two fingers sit 0.725 um left of the centroid of VGA1's unit fingers, which is also the row's
+centre (measured on the layout's finger record), against 2.175 um in the end-fed row. Md is now
+centred and Mc's centroid lies 0.072 um right of the centre. Under a linear threshold gradient g
+along the row, G0's threshold differs from the row's mean by 0.725 um times g, and its current by
+gm/Id times that. One 6 um unit at its code-31 current of 0.189 mA (the chain's operating point at
+tt from `make current-density`) has gm/Id = 10.8 per volt with its drawn sa and sb (a plain ngspice
+operating point at tt, not kept). G0's share therefore moves by 0.0078% for each mV per 100 um of
+gradient. G0's step (0.157 dB at 2.44 GHz) scales with its share, so it moves by about 1.2e-5 dB
+for each mV per 100 um, a third of what the end-fed row gave. No figure for the process's gradient
+is on this machine, so the estimate is given per unit of gradient.
+
+### Stage spread (`signoff run`)
+`signoff run signoff/vga1.toml` and `signoff run signoff/vga2.toml` end in SIGNOFF PASS, DRC and
+LVS clean, and both planted faults of VGA2's configuration are caught by LVS. The stage row's
+spread in degrees on the signed-off view:
+
+| Core | Drawing | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|---|
+| VGA1 | end-fed | 0.586 | 0.592 | 0.426 | 0.491 | 0.964 |
+| VGA1 | today's | 0.630 | 0.626 | 0.456 | 0.537 | 1.031 |
+| VGA2 | end-fed | 0.966 | 1.363 | 1.296 | 0.491 | 2.821 |
+| VGA2 | today's | 1.161 | 1.411 | 1.310 | 0.385 | 3.107 |
+
+The end-fed rows come from the capacitance-only runs of the end-fed `make rc`, with the 2.5 fF
+wire estimate. The coils were not swept again on these cores. `signoff sim signoff/aquastep.toml sp
+--corner tt --samples 0` reads 19.94 dB at code 31, a range of 18.52 dB, a smallest step of
+0.115 dB, a spread of 2.10 deg, S11 of -23.5 dB and S22 of -18.4 dB.
