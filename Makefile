@@ -36,14 +36,13 @@ $(OSDI): model/aquastep.va
 	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
 	@if grep -qi 'warning' build/model/openvaf.log; then cat build/model/openvaf.log; rm -f $@; echo "$@: openvaf warned"; exit 1; fi
 
-# Parameter cards of the locked corners from the model bench's runs: by default those of
-# signoff sim signoff/aquastep.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot,
-# or MODEL_RUNS=build/signoff/aquastep/spec/model after a signoff run of the IP
+# Parameter cards of the locked corners: the model bench at each of them, then its cards into model/
 .PHONY: model-cards model-cards-check
-MODEL_RUNS := build/signoff/aquastep.sim.model/spec/model
+MODEL_CARDS_RUN := build/signoff/model_cards
 
-model-cards:
-	$(PYTHON) model/cards.py $(MODEL_RUNS)
+model-cards: setup netlist layout model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(LOCKED_CORNERS) -j 2 --out $(MODEL_CARDS_RUN)
+	$(PYTHON) model/cards.py $(MODEL_CARDS_RUN)/spec/model
 
 # Committed cards against the fresh ones of the last signoff run of the IP, which must exist
 model-cards-check:

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "meas"), str(ROOT / "model")]
 
 from batch import IP_AT_CODE31, OPERATING_POINT, simulate  # noqa: E402
-from common import Table, print_figures, read_supply, read_two_ports, spice_number, supply_problem  # noqa: E402
+from common import Table, covers, print_figures, read_supply, read_two_ports, spice_number, supply_problem  # noqa: E402
 from fit import (BRANCHES, COIL_END_F_PER_H, COIL_Q, F0_HZ, VGA1_UNITS, VGA2_UNITS,  # noqa: E402
                  least_squares, branch_fit, coil_admittance, fit_buffer, fit_input, fit_stage, input_admittance,
                  leg_fit, shunt_fit)
@@ -35,12 +35,12 @@ BRANCH_PROBES = [("xbranches", 1, "branch_vdd")] + [("xbranches", 3 + n, "branch
 NFET = "msky130_fd_pr__nfet_01v8"
 LVT = "msky130_fd_pr__nfet_01v8_lvt"
 STAGES = {
-    "vga1": dict(include="stage_vga1.inc", units=VGA1_UNITS, codes=range(4), lm="lm1", idd_ma=9.8,
+    "vga1": dict(include="stage_vga1.inc", units=VGA1_UNITS, codes=range(4), lm="lm1", idd_ma=9.8, dump="d1",
                  nodes=dict(t="lna_out", g="v1_in", a="a1", s="s1", o="v1_out", next="v2_in", **SUPPLY),
                  probes=[("xvga1", 1, "gate"), ("xvga1", 5, "i"), ("xm2", 1, "drive"), *BRANCH_PROBES],
                  # operating point of the other stage's copy, which is biased as in the chain
                  copy=dict(stage="vga2", transconductor=f"xmt_v2.{NFET}", cascode=f"xmc_v2.{LVT}", units=2)),
-    "vga2": dict(include="stage_vga2.inc", units=VGA2_UNITS, codes=range(8), lm="lm2", idd_ma=9.3,
+    "vga2": dict(include="stage_vga2.inc", units=VGA2_UNITS, codes=range(8), lm="lm2", idd_ma=9.3, dump="d2",
                  nodes=dict(t="v1_out", g="v2_in", a="a2", s="s2", o="v2_out", source="buf_src", **SUPPLY),
                  probes=[("xvga2", 1, "gate"), ("xvga2", 5, "i"), ("xcin_buf", 1, "buffer_in"), *BRANCH_PROBES],
                  copy=dict(stage="vga1", transconductor=f"xmt_v1.{NFET}", cascode=f"xmc_v1.{LVT}", units=10)),
@@ -195,8 +195,8 @@ def transistor_deck(header, netlist, vdd):
     return TRANSISTOR_DECK.format(header=header, netlist=netlist, deck="\n".join(lines), vdd=vdd)
 
 
-MODEL_DECK = """* Aquastep S-parameters over 2.40 to 2.48 GHz at all 32 codes, on the Verilog-A model
-.csparam log_sweep=0 points=9 fstart=2.40e9 fstop=2.48e9
+MODEL_DECK = """* Aquastep S-parameters over {span} at all 32 codes, on the Verilog-A model
+.csparam log_sweep={log_sweep} points={points} fstart={start} fstop={stop}
 .include {card}
 Nmodel rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 {name}
 .include {root}/benches/sp_codes.inc
@@ -206,6 +206,10 @@ pre_osdi {osdi}
 .endc
 .end
 """
+
+BAND = dict(span="2.40 to 2.48 GHz", log_sweep=0, points=9, start="2.40e9", stop="2.48e9")
+# Written as stab_<code>.dat, 50 points a decade
+REFLECTION = dict(span="0.1 to 10 GHz", log_sweep=1, points=50, start="0.1e9", stop="10e9")
 
 # Codes 0, 15 and 31 over the fit's whole span, for the IP or the model
 WIDE_DECK = """* Aquastep S-parameters over 2.0 to 2.9 GHz at codes {codes}, {what}
@@ -275,6 +279,7 @@ def stage_nodes(folder, name, stage):
                 nodes[code][key + run] = table.complex(f"v({net})")
             for _, _, probe in stage["probes"]:
                 nodes[code][probe + run] = table.complex(f"i(vm_{probe})")
+            nodes[code]["i_dump" + run] = nodes[code]["branch_" + stage["dump"] + run]
     return frequency, nodes
 
 
@@ -325,7 +330,7 @@ def fit_model(folder, lm, wires, coils):
 
     # The buffer's input MIM from the ammeter at it in VGA2's deck, then its other elements
     cin, = least_squares([np.concatenate([1j * omega * (v["o"] - v["source"]) for v in runs["vga2"]])],
-                         np.concatenate([v["buffer_in"] for v in runs["vga2"]]))
+                         np.concatenate([v["buffer_in"] for v in runs["vga2"]]), lower=(0,))
     buffer = fit_buffer(frequency, [dict(t3=run["t3"], source=run["buffer_source"], drain=run["drain"], load=run["load"],
                                          rfout=run["rfout"], port=port) for port, run in enumerate(ends)], cin)
     for key, value in (("gm_lna", lna.gm), ("trans_lna", lna.trans), ("gm_buf", buffer.gm)):
@@ -350,7 +355,7 @@ def fit_model(folder, lm, wires, coils):
         values["ntop" + index] = fit.n_top
         values["cs0_" + index] = fit.cs0
         values["csunit" + index] = fit.cs_unit
-        for key, value in (("gm", fit.gm), ("etac", fit.eta_cascode), ("etas", fit.eta_switch)):
+        for key, value in (("gm", fit.gm), ("etac", fit.eta_cascode), ("etas", fit.eta_switch), ("etad", fit.eta_dump)):
             values[f"{key}{index}_re"], values[f"{key}{index}_im"] = value.real, value.imag
         for label, code in (("code0", 0), ("code31", 2 ** len(units.weights) - 1)):
             admittance = input_admittance(fit, units, code, lm["lm" + index], wires["cw_a" + index], wires["cw_s" + index], centre)
@@ -361,6 +366,7 @@ def fit_model(folder, lm, wires, coils):
         shown[f"{name}_unit_c_ff"] = (fit.cs_unit + fit.cs0 / switches) * 1e15
         shown[f"{name}_share_cascode"] = abs(fit.eta_cascode)
         shown[f"{name}_share_switch"] = abs(fit.eta_switch)
+        shown[f"{name}_share_dump"] = abs(fit.eta_dump)
         shown[f"{name}_rho"] = fit.rho
         shown[f"{name}_kappa"] = fit.kappa
     shown["lna_gm_ms"] = abs(lna.gm) * 1e3
@@ -422,8 +428,9 @@ def provenance(folder):
 # AGREEMENT
 
 def agreement(model, transistors, codes=CODES, reference=REFERENCE):
-    """Model against transistors: both spreads, and the worst phase and gain difference of any code,
-    the phase against the reference code."""
+    """Model against transistors: both spreads, the worst phase and gain difference of any code, the
+    phase against the reference code, and the worst difference of any step between codes at 2.44 GHz.
+    The model's smallest step is over the band, as the transistors' own step row takes it."""
     codes = list(codes)
     if len(model) != len(transistors) or len(model) != len(codes):
         raise ValueError(f"{len(model)} model and {len(transistors)} transistor two-ports for {len(codes)} codes")
@@ -439,9 +446,12 @@ def agreement(model, transistors, codes=CODES, reference=REFERENCE):
     phase_transistors = s21_transistors / s21_transistors[top]
     error = np.abs(np.angle(phase_model / phase_transistors, deg=True))
 
-    spread_model = figures(model, codes, reference)["phase_spread_deg"]
+    own = figures(model, codes, reference)
+    spread_model = own["phase_spread_deg"]
     spread_transistors = figures(transistors, codes, reference)["phase_spread_deg"]
     gain_error = np.abs(20 * np.log10(np.abs(s21_model / s21_transistors)))
+    steps_model = np.diff(20 * np.log10(np.abs(s21_model[:, centre[0]])))
+    steps_transistors = np.diff(20 * np.log10(np.abs(s21_transistors[:, centre[0]])))
     return {
         "spread_error_deg": abs(spread_model - spread_transistors),
         "phase_spread_deg": spread_model,
@@ -449,7 +459,19 @@ def agreement(model, transistors, codes=CODES, reference=REFERENCE):
         "transistor_spread_deg": spread_transistors,
         "gain_error_db": gain_error[:, centre[0]].max(),
         "gain_error_band_db": gain_error.max(),
+        "step_error_db": np.abs(steps_model - steps_transistors).max(),
+        "step_min_db": own["step_min_db"],
     }
+
+
+def reflection_max_db(networks, low=0.1e9, high=10e9):
+    """Largest |S11| or |S22| of any two-port at any frequency, in dB."""
+    if not networks:
+        raise ValueError("no two-port to read")
+    for network in networks:
+        covers(network.f, low, high, "reflection run")
+    worst = max(np.abs(network.s[:, port, port]).max() for network in networks for port in (0, 1))
+    return 20 * np.log10(worst)
 
 
 def wide_agreement(model, transistors):
@@ -525,14 +547,20 @@ def main():
     card.write_text(model_card(values, corner, provenance(folder)))
     model = folder / "model"
     model.mkdir(exist_ok=True)
-    (model / "sp.sp").write_text(MODEL_DECK.format(root=ROOT, card=card, name=card_name(corner), osdi=OSDI, vdd=vdd))
+    (model / "sp.sp").write_text(MODEL_DECK.format(root=ROOT, card=card, name=card_name(corner), osdi=OSDI, vdd=vdd, **BAND))
     simulate(model, "sp.sp", [f"sp_{code}.dat" for code in CODES])
+    reflection = folder / "reflection"
+    reflection.mkdir(exist_ok=True)
+    (reflection / "sp.sp").write_text(MODEL_DECK.format(root=ROOT, card=card, name=card_name(corner), osdi=OSDI, vdd=vdd,
+                                                        **REFLECTION))
+    simulate(reflection, "sp.sp", [f"stab_{code}.dat" for code in CODES])
     (wide / "model").mkdir(exist_ok=True)
     instance = f".include {card}\nNmodel rfin rfout g4 g3 g2 g1 g0 vdd_ip 0 {card_name(corner)}"
     (wide / "model" / "sp.sp").write_text(wide_deck("on the Verilog-A model", instance, f"pre_osdi {OSDI}", vdd))
     simulate(wide / "model", "sp.sp", [f"wide_{code}.dat" for code in WIDE_CODES])
 
     found = agreement(read_two_ports(model, "sp"), read_two_ports(transistors, "sp"))
+    found["reflection_max_db"] = reflection_max_db(read_two_ports(reflection, "stab"))
     found.update(wide_agreement(read_two_ports(wide / "model", "wide", WIDE_CODES),
                                 read_two_ports(wide / "transistors", "wide", WIDE_CODES)))
     print_figures(**found, idd_ma=values["idd"] * 1e3, **dict(sorted({**shown, **operating_point(folder)}.items())))

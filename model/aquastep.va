@@ -73,6 +73,8 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
     parameter real c_out1 = 0.0;
     parameter real g_out_unit1 = 0.0;   // added by each switch unit that is on
     parameter real c_out_unit1 = 0.0;
+    parameter real etad1_re = 1.0;      // share of Md's current that reaches the dump's supply branch
+    parameter real etad1_im = 0.0;
 
     // VGA2
     parameter integer cascode2 = 2;
@@ -101,6 +103,8 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
     parameter real c_out2 = 0.0;
     parameter real g_out_unit2 = 0.0;
     parameter real c_out_unit2 = 0.0;
+    parameter real etad2_re = 1.0;
+    parameter real etad2_im = 0.0;
     parameter real gload = 0.0;         // VGA2's output node to VSS, besides the buffer
     parameter real cload = 25e-15;
 
@@ -207,7 +211,7 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
 
         // VGA1's output current into the second tank
         I(t2, vss) <+ -etac1_re * gc1 * V(a1, vss) - etac1_im * gc1 / w0 * ddt(V(a1, vss));
-        I(d1, vss) <+ -gd1 * V(a1, vss);
+        I(d1, vss) <+ -etad1_re * gd1 * V(a1, vss) - etad1_im * gd1 / w0 * ddt(V(a1, vss));
         I(t2, vss) <+ -etas1_re * gon1 * V(s1, vss) - etas1_im * gon1 / w0 * ddt(V(s1, vss));
         I(t2, vss) <+ (g_out1 + on1 * g_out_unit1) * V(t2, vss) + (c_out1 + on1 * c_out_unit1) * ddt(V(t2, vss));
 
@@ -228,7 +232,7 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         I(s2, vss) <+ gon2 * V(s2, vss) - rho2 * gon2 * V(t3, vss) + (cs0_2 + on2 * csunit2 + coil_end * lm2 + cw_s2) * ddt(V(s2, vss));
 
         I(t3, vss) <+ -etac2_re * gc2 * V(a2, vss) - etac2_im * gc2 / w0 * ddt(V(a2, vss));
-        I(d2, vss) <+ -gd2 * V(a2, vss);
+        I(d2, vss) <+ -etad2_re * gd2 * V(a2, vss) - etad2_im * gd2 / w0 * ddt(V(a2, vss));
         I(t3, vss) <+ -etas2_re * gon2 * V(s2, vss) - etas2_im * gon2 / w0 * ddt(V(s2, vss));
         I(t3, vss) <+ (g_out2 + on2 * g_out_unit2) * V(t3, vss) + (c_out2 + on2 * c_out_unit2) * ddt(V(t3, vss));
 

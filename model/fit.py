@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -67,6 +68,7 @@ class StageFit:
     c_out: float
     g_out_unit: float  # added by each switch unit that is on
     c_out_unit: float
+    eta_dump: complex = 1 + 0j  # share of Md's current that reaches the dump's supply branch
 
     def conductances(self, units, code):
         """Mc, Md and the on switches, each group together."""
@@ -75,16 +77,45 @@ class StageFit:
         return self.kappa * units.cascode * unit, self.kappa * units.dump * unit, units.switched(code) * unit
 
 
-def least_squares(columns, target):
-    """Least squares over real and imaginary parts of complex equations columns @ x = target."""
+# Every fitted conductance and capacitance is held at zero or above by the lower bounds below. A
+# negative one on a node that is otherwise reached only through capacitors makes the model active.
+def least_squares(columns, target, lower=None):
+    """Least squares over real and imaginary parts of complex equations columns @ x = target.
+
+    lower gives each value's least allowed value, or None where the value is free. The bounded
+    solution is the best of the solves with every subset of the bounded values held at their
+    bounds and the rest fitted again, among those that keep every bound.
+    """
+    columns = [np.asarray(column) for column in columns]
+    target = np.asarray(target)
     matrix = np.column_stack([np.concatenate([c.real, c.imag]) for c in columns])
     vector = np.concatenate([target.real, target.imag])
     # Columns mix siemens and farads, so each is scaled to unit length before the solve.
     scale = np.linalg.norm(matrix, axis=0)
     if not np.all(scale > 0):
         raise ValueError("a fitted value has no equation that depends on it")
-    solution, *_ = np.linalg.lstsq(matrix / scale, vector, rcond=None)
-    return solution / scale
+    matrix = matrix / scale
+    lower = [None] * len(columns) if lower is None else list(lower)
+    if len(lower) != len(columns):
+        raise ValueError(f"{len(lower)} bounds for {len(columns)} values")
+    bounded = [index for index, bound in enumerate(lower) if bound is not None]
+
+    best = None
+    for count in range(len(bounded) + 1):
+        for held in itertools.combinations(bounded, count):
+            solution = np.zeros(len(columns))
+            for index in held:
+                solution[index] = lower[index] * scale[index]
+            free = [index for index in range(len(columns)) if index not in held]
+            if free:
+                rest = vector - matrix[:, list(held)] @ solution[list(held)]
+                solution[free], *_ = np.linalg.lstsq(matrix[:, free], rest, rcond=None)
+            if any(solution[index] < lower[index] * scale[index] for index in bounded if index not in held):
+                continue
+            residual = np.linalg.norm(matrix @ solution - vector)
+            if best is None or residual < best[0]:
+                best = (residual, solution)
+    return best[1] / scale
 
 
 def _line(counts, values):
@@ -106,7 +137,7 @@ def bounded_share(share):
     return share / abs(share) if abs(share) > 1 else share
 
 
-STAGE_KEYS = ("t", "g", "a", "s", "o", "i", "gate", "g_output", "a_output", "s_output", "o_output", "i_output")
+STAGE_KEYS = ("t", "g", "a", "s", "o", "i", "gate", "i_dump", "g_output", "a_output", "s_output", "o_output", "i_output")
 MIN_CODES = 3
 
 
@@ -115,8 +146,8 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
 
     nodes[code] holds complex values over frequency for one drive that does not depend on the
     stage's code: voltages at t (the tank ahead), g (the gate), a, s and o (the output), and the
-    currents into the core's input (gate) and output (i); and g, a, s, o and i again (KEY_output)
-    for a current driven into the output net alone.
+    currents into the core's input (gate), its output (i) and the dump's supply branch (i_dump);
+    and g, a, s, o and i again (KEY_output) for a current driven into the output net alone.
     """
     frequency = np.asarray(frequency, dtype=float)
     codes = list(codes)
@@ -151,7 +182,8 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
         determinant = -v["s"] * v["o_output"] + v["o"] * v["s_output"]
         admittance[code] = (-into[0] * v["o_output"] + v["o"] * into[1]) / determinant
         reverse[code] = (v["s"] * into[1] - into[0] * v["s_output"]) / determinant
-    cs0, cs_unit = _line([switched[code] for code in codes], [np.mean(admittance[code].imag / omega) for code in codes])
+    cs0, cs_unit = least_squares([np.ones(len(codes)), np.array([switched[code] for code in codes], dtype=float)],
+                                 np.array([np.mean(admittance[code].imag / omega) for code in codes]), lower=(0, 0))
     unit = {code: np.mean(admittance[code].real) / switched[code] for code in codes if switched[code]}
     on = sorted(unit)
     rho = sum(np.mean(reverse[code].real) for code in on) / sum(np.mean(admittance[code].real) for code in on)
@@ -166,7 +198,7 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
         columns[1].append(1j * omega * v["g"])
         columns[2].append(1j * omega * (v["g"] - v["a"]))
         target.append(v["gate"])
-    gg, cg, cgd = least_squares([np.concatenate(column) for column in columns], np.concatenate(target))
+    gg, cg, cgd = least_squares([np.concatenate(column) for column in columns], np.concatenate(target), lower=(0, 0, 0))
 
     # The units share the transconductor's current, so their total conductance grows slower than
     # their count: a power law through every code with switch units on.
@@ -195,7 +227,8 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
             units_at_a = law * ((units.cascode + units.dump) * v["a"] - rho * units.cascode * v["o"])
             branch = (v["a"] - v["s"]) * lm_y
             target.append(-branch - 1j * omega * (end + cw_a) * v["a"] - 1j * omega * cgd * (v["a"] - v["g"]) - units_at_a)
-    solution = dict(zip(names, least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target))))
+    solution = dict(zip(names, least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target),
+                                             lower=(None, None, 0))))
 
     # Coupling capacitor and bias resistor outside the core, which carry the core's input current
     columns = ([], [])
@@ -203,10 +236,11 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
         v = nodes[code]
         columns[0].append(1j * omega * (v["t"] - v["g"]))
         columns[1].append(-v["g"])
-    cc, gb = least_squares([np.concatenate(column) for column in columns], np.concatenate([nodes[code]["gate"] for code in codes]))
+    cc, gb = least_squares([np.concatenate(column) for column in columns], np.concatenate([nodes[code]["gate"] for code in codes]),
+                           lower=(0, 0))
 
     fit = StageFit(gm=complex(solution["gm_re"], solution["gm_im"]), cgd=cgd, ca=solution["ca"], g_top=g_top,
-                   n_top=n_top, beta=beta, kappa=1.0, rho=float(rho), cs0=float(cs0.real), cs_unit=float(cs_unit.real),
+                   n_top=n_top, beta=beta, kappa=1.0, rho=float(rho), cs0=float(cs0), cs_unit=float(cs_unit),
                    cc=cc, cg=cg, gg=gg + gb, eta_cascode=0j, eta_switch=0j, g_out=0.0, c_out=0.0, g_out_unit=0.0,
                    c_out_unit=0.0)
 
@@ -228,7 +262,19 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
             inner[1] = low + ratio * (high - low)
             error[1] = _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, inner[1])
     _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, (low + high) / 2)
+    _fit_dump(fit, frequency, nodes, codes, units)
     return fit
+
+
+def _fit_dump(fit, frequency, nodes, codes, units):
+    """Md's share of its current at the dump's supply branch, from the current into that branch in
+    the run at port 1. Mc and Md share kappa, which carries part of the transconductor's current,
+    so Md delivers less than gd Va, as Mc's own share shows."""
+    scale = np.asarray(frequency, dtype=float) / F0_HZ
+    drive = np.concatenate([fit.conductances(units, code)[1] * nodes[code]["a"] for code in codes])
+    target = np.concatenate([nodes[code]["i_dump"] for code in codes])
+    share_re, share_im = least_squares([drive, 1j * np.tile(scale, len(codes)) * drive], target)
+    fit.eta_dump = bounded_share(complex(share_re, share_im))
 
 
 KAPPA_RANGE = (0.5, 2.0)
@@ -236,6 +282,9 @@ KAPPA_STEP = 1e-3
 GAUSS_NEWTON_STEPS = 3
 # 0.5 dB of gain against 1.5 degrees of phase, as relative errors
 PHASE_WEIGHT = (0.5 * math.log(10) / 20) / math.radians(1.5)
+# The ports see a stage through its output current; A and S reach them only through the Miller
+# term and the units' pull, so the output current weighs more in the transconductor's fit.
+NODE_WEIGHT = {"a": 1.0, "s": 1.0, "i": 3.0}
 
 
 def weighted(relative):
@@ -249,21 +298,21 @@ def _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, kappa):
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
 
     # Output: the share of each path's current that leaves the core, and the core's own output
-    # admittance at each code, from the run at port 1 and the run from the output net. A share
-    # above 1 is held at 1 and the rest solved again with it.
-    fixed_shares = {}
-    while True:
-        shares, own = _output_shares(frequency, nodes, codes, units, fit, fixed_shares)
-        found = {name: quadrature_fit(frequency, values) for name, values in shares.items()}
-        over = {name: bounded_share(value) for name, value in found.items() if abs(value) > 1}
-        if not over:
-            break
-        fixed_shares.update(over)
-    found.update(fixed_shares)
+    # admittance at each code, from the run at port 1 and the run from the output net. Where a
+    # share comes out above 1, both are divided by the larger and the admittance is solved again
+    # with them. Their ratio sets the gain steps of the stage, so it is kept, and the
+    # transconductor makes up the common factor below.
+    shares, own = _output_shares(frequency, nodes, codes, units, fit, {})
+    found = {name: quadrature_fit(frequency, values) for name, values in shares.items()}
+    largest = max(abs(value) for value in found.values())
+    if largest > 1:
+        found = {name: value / largest for name, value in found.items()}
+        _, own = _output_shares(frequency, nodes, codes, units, fit, found)
     fit.eta_cascode, fit.eta_switch = found["cascode"], found["switch"]
-    base, per_unit = _line([units.switched(code) for code in codes], own)
-    fit.g_out, fit.c_out = float(np.mean(base.real)), float(np.mean(base.imag / omega))
-    fit.g_out_unit, fit.c_out_unit = float(np.mean(per_unit.real)), float(np.mean(per_unit.imag / omega))
+    ones = np.ones_like(omega)
+    columns = [np.concatenate([ones for _ in codes]), np.concatenate([units.switched(code) * ones for code in codes])]
+    fit.g_out, fit.g_out_unit = least_squares(columns, np.concatenate([value.real for value in own]), lower=(0, 0))
+    fit.c_out, fit.c_out_unit = least_squares(columns, np.concatenate([value.imag / omega for value in own]), lower=(0, 0))
 
     # Transconductor and node A's capacitance from the whole stage: node A alone leaves the
     # transconductor a few dB low, because the units' conductance takes up part of its current
@@ -282,13 +331,13 @@ def _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, kappa):
             fit.ca -= step
             for index, key in enumerate(("a", "s", "i")):
                 for column, response in zip(columns, moved):
-                    column.append((response[index] - here[index]) / v[key])
-                target.append((v[key] - here[index]) / v[key])
+                    column.append(NODE_WEIGHT[key] * (response[index] - here[index]) / v[key])
+                target.append(NODE_WEIGHT[key] * (v[key] - here[index]) / v[key])
         # Relative to the measured values, the real part of an error is its gain and the imaginary
         # part its phase, which is weighted up to the model rows' own balance.
         columns = [weighted(np.concatenate(column)) for column in columns]
         target = weighted(np.concatenate(target))
-        gm_re, gm_im, ca = least_squares(columns, target)
+        gm_re, gm_im, ca = least_squares(columns, target, lower=(None, None, -fit.ca / step))
         fit.gm += 1e-3 * complex(gm_re, gm_im)
         fit.ca += step * ca
     residual = target - sum(value * column for value, column in zip((gm_re, gm_im, ca), columns))
@@ -363,7 +412,8 @@ def shunt_fit(frequency, currents, voltages, returns, coil_l, conductance_return
         columns[1].append(1j * omega * voltage)
         target.append(current - coil_admittance(omega, coil_l) * (voltage - supply)
                       - 1j * omega * coil_l * COIL_END_F_PER_H * voltage)
-    conductance, capacitance = least_squares([np.concatenate(column) for column in columns], np.concatenate(target))
+    conductance, capacitance = least_squares([np.concatenate(column) for column in columns], np.concatenate(target),
+                                             lower=(0, 0))
     return float(conductance), float(capacitance)
 
 
@@ -419,9 +469,10 @@ def fit_input(frequency, v, lg, ls, drive):
     coil = lg_y * (v["rfin"] - v["lna_in"])
 
     port = (1 - v["rfin"]) / Z0_OHM
-    c_rfin, = least_squares([1j * omega * v["rfin"]], port - coil - 1j * omega * lg * COIL_END_F_PER_H * v["rfin"])
+    c_rfin, = least_squares([1j * omega * v["rfin"]], port - coil - 1j * omega * lg * COIL_END_F_PER_H * v["rfin"],
+                            lower=(0,))
     into_gate = coil - 1j * omega * lg * COIL_END_F_PER_H * v["lna_in"]
-    cin, = least_squares([1j * omega * (v["lna_in"] - v["gate"])], into_gate)
+    cin, = least_squares([1j * omega * (v["lna_in"] - v["gate"])], into_gate, lower=(0,))
 
     # Gate and source together: the gate current reaches the source through Cgs, and the device's
     # own current joins it there
@@ -436,10 +487,10 @@ def fit_input(frequency, v, lg, ls, drive):
         (zero, -1j * omega * v["source"]),
     )]
     target = np.concatenate([into_gate, (ls_y + 1j * omega * ls * COIL_END_F_PER_H) * v["source"]])
-    gg, cg, cgs, gm_re, gm_im, cs = least_squares(columns, target)
+    gg, cg, cgs, gm_re, gm_im, cs = least_squares(columns, target, lower=(0, 0, 0, None, None, 0))
 
     columns = [vgs, 1j * omega / (2 * math.pi * F0_HZ) * vgs, -v["t1"], -1j * omega * v["t1"]]
-    trans_re, trans_im, g_out, c_out = least_squares(columns, np.asarray(drive))
+    trans_re, trans_im, g_out, c_out = least_squares(columns, np.asarray(drive), lower=(None, None, 0, 0))
     return InputFit(c_rfin=c_rfin, cin=cin, gg=gg, cg=cg, cgs=cgs, gm=complex(gm_re, gm_im), cs=cs,
                     trans=complex(trans_re, trans_im), g_out=g_out, c_out=c_out)
 
@@ -490,7 +541,8 @@ def fit_buffer(frequency, runs, cin):
         for name in names:
             columns[name].append(np.concatenate(rows[name]))
         target.append(np.concatenate([1j * omega * cin * (vt - vs), zero, (run["port"] - vo) / Z0_OHM]))
-    solution = least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target))
+    lower = [None if name.startswith("gm") else 0 for name in names]
+    solution = least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target), lower=lower)
     values = dict(zip(names, solution))
     gm = complex(values.pop("gm_re"), values.pop("gm_im"))
     return BufferFit(cin=cin, gm=gm, **values)

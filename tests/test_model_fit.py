@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 from fit import (VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_buffer, fit_input, fit_stage,
-                 leg_fit, quadrature_fit, shunt_fit)  # noqa: E402
-from model_bench import agreement, wide_agreement  # noqa: E402
+                 least_squares, leg_fit, quadrature_fit, shunt_fit)  # noqa: E402
+from model_bench import agreement, reflection_max_db, wide_agreement  # noqa: E402
 
 FREQUENCY = np.linspace(2.40e9, 2.48e9, 9)
 OMEGA = 2 * math.pi * FREQUENCY
@@ -25,19 +25,20 @@ CODES = (0, 1, 3, 7)
 KNOWN = StageFit(gm=complex(0.025, 0.002), cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6, kappa=1.1,
                  rho=0.07, cs0=28e-15, cs_unit=0.25e-15, cc=1.25e-12, cg=180e-15, gg=1e-4,
                  eta_cascode=complex(0.95, 0.02), eta_switch=complex(0.98, -0.03),
-                 g_out=1e-4, c_out=25e-15, g_out_unit=2e-6, c_out_unit=0.1e-15)
+                 g_out=1e-4, c_out=25e-15, g_out_unit=2e-6, c_out_unit=0.1e-15, eta_dump=complex(0.9, 0.01))
+DUMP_BRANCH_S, DUMP_BRANCH_F = 0.1, 30e-12
 
 
 def synthetic_stage(fit, units, code, drive_at):
     """Node voltages and core currents of a stage between a tank and a load, by nodal analysis."""
-    names = ("t", "g", "a", "s", "o")
+    names = ("t", "g", "a", "s", "o", "dump")
     index = {name: n for n, name in enumerate(names)}
-    values = {key: np.empty(len(OMEGA), dtype=complex) for key in names + ("gate", "i")}
+    values = {key: np.empty(len(OMEGA), dtype=complex) for key in names + ("gate", "i", "i_dump")}
     cascode, dump, switched = fit.conductances(units, code)
     on = units.switched(code)
     end = LM * 1e-5
     for k, omega in enumerate(OMEGA):
-        y = np.zeros((5, 5), dtype=complex)
+        y = np.zeros((6, 6), dtype=complex)
 
         def shunt(node, value):
             y[index[node], index[node]] += value
@@ -63,8 +64,10 @@ def synthetic_stage(fit, units, code, drive_at):
         y[index["o"], index["s"]] -= at_centre(omega, fit.eta_switch) * switched
         own = fit.g_out + on * fit.g_out_unit + 1j * omega * (fit.c_out + on * fit.c_out_unit)
         shunt("o", own + 0.02 + 1j * omega * 0.7e-12)
+        shunt("dump", DUMP_BRANCH_S + 1j * omega * DUMP_BRANCH_F)
+        y[index["dump"], index["a"]] -= at_centre(omega, fit.eta_dump) * dump
 
-        drive = np.zeros(5, dtype=complex)
+        drive = np.zeros(6, dtype=complex)
         drive[index[drive_at]] = 1e-2
         v = np.linalg.solve(y, drive)
         for name in names:
@@ -72,6 +75,7 @@ def synthetic_stage(fit, units, code, drive_at):
         values["gate"][k] = (fit.gg + 1j * omega * fit.cg) * v[index["g"]] + 1j * omega * fit.cgd * (v[index["g"]] - v[index["a"]])
         values["i"][k] = own * v[index["o"]] - (at_centre(omega, fit.eta_cascode) * cascode * v[index["a"]]
                                                 + at_centre(omega, fit.eta_switch) * switched * v[index["s"]])
+        values["i_dump"][k] = at_centre(omega, fit.eta_dump) * dump * v[index["a"]]
     return values
 
 
@@ -89,6 +93,49 @@ def fitted(nodes, codes=CODES):
     return fit_stage(FREQUENCY, nodes, codes, VGA2_UNITS, LM, WIRE, WIRE)
 
 
+# BOUNDED LEAST SQUARES
+
+BASIS = np.linspace(0.0, 1.0, 12)
+COLUMNS = [1.0 + 0 * BASIS, BASIS]
+
+
+def test_plain_solve_without_bounds():
+    target = 2.0 - 0.5 * BASIS
+    assert least_squares(COLUMNS, target) == pytest.approx([2.0, -0.5])
+
+
+def test_bound_that_holds_leaves_the_plain_solve():
+    target = 2.0 + 0.5 * BASIS
+    assert least_squares(COLUMNS, target, lower=(0, 0)) == pytest.approx([2.0, 0.5])
+
+
+def test_value_below_its_bound_is_held_there_and_the_rest_fitted_again():
+    target = 2.0 - 0.5 * BASIS
+    intercept, slope = least_squares(COLUMNS, target, lower=(None, 0))
+    assert slope == 0
+    # not the plain intercept of 2.0: the intercept alone fits the mean of the target
+    assert intercept == pytest.approx(np.mean(target))
+
+
+def test_bound_in_either_place():
+    target = -1.0 + 3.0 * BASIS
+    intercept, slope = least_squares(COLUMNS, target, lower=(0, None))
+    assert intercept == 0
+    assert slope == pytest.approx(np.dot(BASIS, target) / np.dot(BASIS, BASIS))
+
+
+def test_bound_above_zero():
+    target = 2.0 + 0.5 * BASIS
+    intercept, slope = least_squares(COLUMNS, target, lower=(None, 1.0))
+    assert slope == pytest.approx(1.0)
+    assert intercept == pytest.approx(np.mean(target - BASIS))
+
+
+def test_wrong_number_of_bounds_fails():
+    with pytest.raises(ValueError, match="bounds"):
+        least_squares(COLUMNS, BASIS, lower=(0,))
+
+
 # STAGE FIT
 
 def test_synthetic_stage_is_recovered():
@@ -96,7 +143,7 @@ def test_synthetic_stage_is_recovered():
     for name in ("cgd", "ca", "g_top", "beta", "kappa", "rho", "cs0", "cs_unit", "cc", "cg", "c_out", "g_out_unit"):
         assert getattr(found, name) == pytest.approx(getattr(KNOWN, name), rel=0.02), name
     assert found.gg == pytest.approx(KNOWN.gg + GATE_BIAS, rel=0.02)
-    for name in ("gm", "eta_cascode", "eta_switch"):
+    for name in ("gm", "eta_cascode", "eta_switch", "eta_dump"):
         assert abs(getattr(found, name) - getattr(KNOWN, name)) < 0.02 * abs(getattr(KNOWN, name)), name
 
 
@@ -133,11 +180,11 @@ def test_one_code_twice_fails():
         fitted(synthetic_nodes(), (0, 7, 7))
 
 
-def test_share_above_one_is_held_at_one():
-    strong = StageFit(**{**KNOWN.__dict__, "eta_cascode": complex(1.2, 0.0)})
+def test_share_above_one_scales_both_shares():
+    strong = StageFit(**{**KNOWN.__dict__, "eta_switch": complex(1.2, 0.0)})
     found = fitted(synthetic_nodes(strong))
-    assert abs(found.eta_cascode) == pytest.approx(1.0)
-    assert abs(found.eta_switch) <= 1.0
+    assert abs(found.eta_switch) == pytest.approx(1.0)
+    assert abs(found.eta_cascode / found.eta_switch) == pytest.approx(abs(KNOWN.eta_cascode) / 1.2, rel=0.01)
 
 
 def test_missing_value_fails():
@@ -303,6 +350,30 @@ def test_input_elements_are_recovered():
         assert abs(getattr(found, name) - value) < 1e-6 * abs(value), name
 
 
+def test_negative_gate_conductance_is_held_at_zero():
+    known = dict(c_rfin=30e-15, cin=2.9e-12, gg=-2e-4, cg=25e-15, cgs=600e-15, gm=complex(0.038, -0.004), cs=200e-15)
+    rfin, lna_in, gate, source = range(4)
+    voltages = {key: np.empty(len(WIDE), dtype=complex) for key in ("rfin", "lna_in", "gate", "source")}
+    for k, omega in enumerate(WIDE_OMEGA):
+        gm = at_centre(omega, known["gm"])
+        elements = [(rfin, None, 1 / 50 + 1j * omega * (known["c_rfin"] + LG * 1e-5)),
+                    (rfin, lna_in, coil_admittance(omega, LG)), (lna_in, None, 1j * omega * LG * 1e-5),
+                    (lna_in, gate, 1j * omega * known["cin"]), (gate, None, known["gg"] + 1j * omega * known["cg"]),
+                    (gate, source, 1j * omega * known["cgs"]),
+                    (source, None, coil_admittance(omega, LS) + 1j * omega * (LS * 1e-5 + known["cs"])),
+                    (source, gate, -gm, "transfer"), (source, source, gm, "transfer")]
+        solved = nodal(4, elements, np.array([1 / 50, 0, 0, 0]))
+        for key, node in zip(voltages, (rfin, lna_in, gate, source)):
+            voltages[key][k] = solved[node]
+    voltages["t1"] = 3 + 0 * WIDE
+    found = fit_input(WIDE, voltages, LG, LS, 0.04 * (voltages["gate"] - voltages["source"]))
+    assert found.gg == 0
+    for name in ("c_rfin", "cin", "cg", "cgs", "cs", "g_out", "c_out"):
+        assert getattr(found, name) >= 0, name
+    # the other values are fitted again with gg at zero, so the gate's capacitance moves off its own value
+    assert found.cg != pytest.approx(known["cg"], rel=1e-3, abs=0)
+
+
 def test_buffer_elements_are_recovered():
     known = dict(cin=3.3e-12, gs=1.5e-3, cs=120e-15, gm=complex(0.024, -0.0005), gl=0.0175, cd=45e-15,
                  cout=9.8e-12, c_rfout=30e-15)
@@ -330,7 +401,7 @@ def test_buffer_elements_are_recovered():
 
 def model_limits():
     rows = tomllib.loads((ROOT / "signoff" / "aquastep.toml").read_text())["spec"]
-    return {row["figure"]: row["max"] for row in rows if row["figure"].startswith("model.")}
+    return {row["figure"]: row.get("max", row.get("min")) for row in rows if row["figure"].startswith("model.")}
 
 
 def test_gain_error_at_the_centre_and_over_the_band():
@@ -368,3 +439,81 @@ def test_wide_errors():
     assert found["s21_error_wide_db"] == pytest.approx(0.5)
     assert found["s21_phase_error_wide_deg"] == pytest.approx(2.0)
     assert found["s11_error_wide_db"] == pytest.approx(-40.0)
+
+
+def test_step_error_and_smallest_step():
+    gains = np.linspace(3.0, 21.0, 32)
+    model = gains.copy()
+    model[10:] += 0.04  # the step from code 9 to 10 is 0.04 dB too large
+    found = agreement(networks(np.zeros(32), model), networks(np.zeros(32), gains))
+    assert found["step_error_db"] == pytest.approx(0.04)
+    assert found["step_min_db"] == pytest.approx(18.0 / 31)
+
+
+def test_step_error_is_a_magnitude_in_both_orders():
+    gains = np.linspace(3.0, 21.0, 32)
+    model = gains.copy()
+    model[10:] -= 0.04
+    one = agreement(networks(np.zeros(32), model), networks(np.zeros(32), gains))
+    other = agreement(networks(np.zeros(32), gains), networks(np.zeros(32), model))
+    assert one["step_error_db"] == pytest.approx(0.04)
+    assert other["step_error_db"] == pytest.approx(0.04)
+
+
+def test_step_error_is_taken_at_the_centre():
+    gains = np.linspace(3.0, 21.0, 32)
+    model = networks(np.zeros(32), gains)
+    model[20].s[-1, 1, 0] *= 10 ** (0.3 / 20)  # 2.48 GHz only
+    found = agreement(model, networks(np.zeros(32), gains))
+    assert found["step_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert found["gain_error_band_db"] == pytest.approx(0.3)
+
+
+def test_exchanged_low_bits_are_caught():
+    limits = model_limits()
+    gains = np.linspace(3.0, 21.0, 32)
+    exchanged = gains.copy()
+    for code in range(32):
+        swapped = code & ~3 | (code & 1) << 1 | (code & 2) >> 1
+        exchanged[code] = gains[swapped]
+    found = agreement(networks(np.zeros(32), exchanged), networks(np.zeros(32), gains))
+    assert found["step_error_db"] > limits["model.step_error_db"]
+    assert found["step_min_db"] < 0
+
+
+def reflecting(values, port):
+    result = networks(np.zeros(len(values)))
+    frequency = np.geomspace(0.1e9, 10e9, 101)
+    for network, value in zip(result, values):
+        s = np.zeros((len(frequency), 2, 2), dtype=complex)
+        s[:, 0, 0] = s[:, 1, 1] = 0.1
+        s[:, port, port] = 0.1
+        s[37, port, port] = value
+        network.frequency = skrf.Frequency.from_f(frequency, unit="Hz")
+        network.s = s
+    return result
+
+
+@pytest.mark.parametrize("port", [0, 1])
+def test_reflection_maximum_in_db(port):
+    values = np.full(32, 0.5)
+    values[7] = 0.9
+    assert reflection_max_db(reflecting(values, port)) == pytest.approx(20 * np.log10(0.9))
+
+
+def test_reflection_maximum_in_both_orders():
+    values = np.linspace(0.2, 1.02, 32)
+    forward = reflection_max_db(reflecting(values, 0))
+    backward = reflection_max_db(reflecting(values[::-1], 1))
+    assert forward == pytest.approx(20 * np.log10(1.02))
+    assert backward == pytest.approx(forward)
+
+
+def test_reflection_needs_the_whole_span():
+    with pytest.raises(ValueError, match="does not cover"):
+        reflection_max_db(networks(np.zeros(32)))
+
+
+def test_reflection_needs_a_run():
+    with pytest.raises(ValueError, match="no two-port"):
+        reflection_max_db([])
