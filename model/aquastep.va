@@ -142,6 +142,10 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
     // GAIN PINS
     parameter real pin_slope = 0.02;    // volts; a pin reads high above half of VDD
 
+    // A fitted conductance held at its bound of zero leaves its node reached only through
+    // capacitors, with no DC level. Each such node has this leak to VSS, a millionth of a port's.
+    parameter real g_leak = 1e-9;
+
     real w0, half, b0, b1, b2, b3, b4, ripple, vgs_lna;
     real on1, on2, unit1, unit2, gc1, gd1, gon1, gc2, gd2, gon2;
 
@@ -181,7 +185,7 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         I(i_lg, vss) <+ -V(rfin, lna_in) + w0 * lg / coil_q * V(i_lg, vss) + lg * ddt(V(i_lg, vss));
         I(lna_in, vss) <+ coil_end * lg * ddt(V(lna_in, vss));
         I(lna_in, lna_gate) <+ cin_lna * ddt(V(lna_in, lna_gate));
-        I(lna_gate, vss) <+ gg_lna * V(lna_gate, vss) + cg_lna * ddt(V(lna_gate, vss));
+        I(lna_gate, vss) <+ (gg_lna + g_leak) * V(lna_gate, vss) + cg_lna * ddt(V(lna_gate, vss));
         vgs_lna = V(lna_gate, lna_source);
         I(lna_gate, lna_source) <+ cgs_lna * ddt(vgs_lna);
         I(lna_source, vss) <+ -(gm_lna_re * vgs_lna + gm_lna_im / w0 * ddt(vgs_lna));
@@ -201,7 +205,7 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         I(t1, gate1) <+ cc1 * ddt(V(t1, gate1));
 
         // VGA1: transconductor with its Miller capacitance, node A, LM1 to node S
-        I(gate1, vss) <+ gg1 * V(gate1, vss) + cg1 * ddt(V(gate1, vss));
+        I(gate1, vss) <+ (gg1 + g_leak) * V(gate1, vss) + cg1 * ddt(V(gate1, vss));
         I(gate1, a1) <+ cgd1 * ddt(V(gate1, a1));
         I(a1, vss) <+ gm1_re * V(gate1, vss) + gm1_im / w0 * ddt(V(gate1, vss)) + (gc1 + gd1) * V(a1, vss) + (ca1 + coil_end * lm1 + cw_a1) * ddt(V(a1, vss));
         I(a1, s1) <+ V(i_lm1, vss);
@@ -223,7 +227,7 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         I(t2, gate2) <+ cc2 * ddt(V(t2, gate2));
 
         // VGA2
-        I(gate2, vss) <+ gg2 * V(gate2, vss) + cg2 * ddt(V(gate2, vss));
+        I(gate2, vss) <+ (gg2 + g_leak) * V(gate2, vss) + cg2 * ddt(V(gate2, vss));
         I(gate2, a2) <+ cgd2 * ddt(V(gate2, a2));
         I(a2, vss) <+ gm2_re * V(gate2, vss) + gm2_im / w0 * ddt(V(gate2, vss)) + (gc2 + gd2) * V(a2, vss) + (ca2 + coil_end * lm2 + cw_a2) * ddt(V(a2, vss));
         I(a2, s2) <+ V(i_lm2, vss);
@@ -243,10 +247,10 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
 
         // BUFFER: common gate fed through its input MIM, load resistor to its branch, output MIM
         I(t3, buf_source) <+ cin_buf * ddt(V(t3, buf_source));
-        I(buf_source, vss) <+ gs_buf * V(buf_source, vss) + cs_buf * ddt(V(buf_source, vss));
+        I(buf_source, vss) <+ (gs_buf + g_leak) * V(buf_source, vss) + cs_buf * ddt(V(buf_source, vss));
         I(buf_drain, buf_source) <+ -gm_buf_re * V(buf_source, vss) - gm_buf_im / w0 * ddt(V(buf_source, vss));
         I(buf_drain, vload) <+ gl_buf * V(buf_drain, vload);
-        I(buf_drain, vss) <+ cd_buf * ddt(V(buf_drain, vss));
+        I(buf_drain, vss) <+ g_leak * V(buf_drain, vss) + cd_buf * ddt(V(buf_drain, vss));
         I(buf_drain, rfout) <+ cout_buf * ddt(V(buf_drain, rfout));
         I(rfout, vss) <+ c_rfout * ddt(V(rfout, vss));
 
