@@ -531,6 +531,170 @@ Open points of the second model:
   not bounded, since bounding it moves the gain by the same amount.
 - The model has no noise, compression, power-down or low-gain mode yet.
 
+## Passive model and its steps
+
+The model's fit now holds every conductance and capacitance that it fits at zero or above, and it
+fits the share of Md's current that reaches the dump's supply branch. The model bench prints three
+more figures, each held by a project row at every locked corner:
+
+| Figure | Row | Limit |
+|---|---|---|
+| `model.reflection_max_db`: the model's largest \|S11\| or \|S22\| at any of the 32 codes over 0.1 to 10 GHz | model_reflection | at most 0 dB |
+| `model.step_error_db`: the largest difference of any of the 31 steps, model less transistors, at 2.44 GHz | model_step_error | at most 0.1 dB |
+| `model.step_min_db`: the model's own smallest step over 2.40 to 2.48 GHz | model_step_min | at least 0.01 dB |
+
+A passive port reflects no more than it receives, so the reflection figure of a sound model is
+negative in dB. The model bench lists it in its `as_printed`, and the row's 0 dB is \|S\| = 1. The
+largest reflection is \|S11\| at 0.1 GHz, the low end of the sweep, at every corner, where the input
+match is almost wholly reactive, so the figure sits a few thousandths of a dB below 0 dB.
+
+### Bounded fit
+Each least-squares solve of the fit takes a lower bound for every value that is a conductance or a
+capacitance, and leaves the transconductances, the LNA's transfer, the output shares and the units'
+pull free. The bounded solve tries every subset of the bounded values held at their bounds, fits
+the rest again, and keeps the closest solution that holds every bound. The solves have at most
+eight values, six of them bounded, so this search is exact and cheap. The supply branches and the
+damping leg are not bounded: the fit stops when one of them comes out at zero or below, as before.
+
+These values of the committed cards sit at their bound of zero:
+
+| Corner | Values at zero |
+|---|---|
+| tt | gg_lna, gs_buf, ca1 |
+| ss_hot | gload |
+| ss_cold | gload, ca1 |
+| ff_cold | gg_lna, gs_buf, ca1 |
+| ss_lowrc_hot | gg_lna, gload |
+
+gload fitted within 3e-14 S of zero at every corner before, so the bound really moved the LNA's gate
+conductance, the buffer's source conductance and VGA1's node-A capacitance. At ff_cold the LNA's gate
+capacitance also fitted -3.9 fF before; with the gate conductance held at zero it now fits 49 fF.
+
+### Failures met and fixed
+- **Negative shunt elements made the model active.** Seen: the cards of commit 39b3b20, run in the
+  model bench's reflection deck (0.1 to 10 GHz, 50 points a decade, all 32 codes) in plain ngspice
+  with the kit's init, gave a largest reflection of +0.106 dB at tt (\|S11\| = 1.012 at 0.1 GHz,
+  code 0), +0.301 dB at ff_cold (1.035 at 0.14 GHz) and +0.113 dB at ss_lowrc_hot. ss_hot and
+  ss_cold read -0.014 and -0.018 dB. In the transient test below, the tt card's RFIN reached 71 V
+  between 300 and 400 ns and 16.8 kV at 500 ns. Cause: the LNA's gate conductance fitted -0.19 mS at
+  tt, -0.57 mS at ff_cold and -0.21 mS at ss_lowrc_hot, on a node that is otherwise reached only
+  through capacitors. Fix: the bounded fit. The largest reflection is now -0.006 dB at tt.
+- **Steps more than 0.1 dB off at every corner.** Seen: the cards of 39b3b20 gave a step error of
+  0.115 to 0.135 dB, and the bounded fit alone 0.114 to 0.134 dB, worst at the carry step from code
+  15 to 16 (0.115 dB at tt). At tt and ff_cold every step inside VGA1 read 0.027 to 0.035 dB
+  low, and at ff_cold the step from code 3 to 4 read 0.12 dB high as well. Cause, in two parts:
+  - VGA1's stage deck asks for a switch share of 1.046 at tt and 1.049 at ff_cold against the switch
+    conductance read at node S, while Mc's share is 0.98. The share was held at 1, which took about
+    0.09 dB off VGA1's range (0.39 dB on transistors at tt), and every carry step collects it. We did
+    not find which physical term the share above 1 stands for.
+  - At VGA2's code 0, 22 of its 24 units dump their current into the dump's branch. The stage deck's
+    ammeter at that branch reads 0.88 to 0.91 times gd Va at tt, where the model put all of gd Va.
+    The branch's ripple, largest against the signal at code 0, was therefore 10% too strong. kappa
+    is shared by Mc and Md and carries part of the transconductor's current, and Mc's fitted share
+    (0.90) already made up for it on Mc's side alone.
+- Fix: where a fitted share is above 1, both shares are divided by the larger one, so that their
+  ratio, which sets the stage's steps, is kept, and the transconductor takes up the common factor.
+  The Gauss-Newton steps of the transconductor's fit now weigh the output current three times the
+  voltages at A and S, which reach the ports only through the Miller term and the units' pull.
+  Md's share (etad1, etad2) is fitted from the ammeter at the dump's branch in the run at port 1.
+  VGA1's transconductance then reads 26.9 mS at tt against 27.7 mS at its operating point (26.2 mS
+  before), its Mc share 0.961, and A and S read about 0.3 dB high in its stage deck. Md's share is
+  0.989 in VGA1 and 0.893 in VGA2 at tt. Both changes were tried by refitting the records of the
+  bounded run by hand before they went into `model/fit.py`.
+- **Nodes with no DC level.** Seen: with the bounded tt card, the DC test read RFOUT at -1.78 mV at
+  code 31 and -41 uV at code 0 with 50 ohm at each port. Cause: with gg_lna and gs_buf at zero, the
+  LNA's gate and the buffer's source are reached only through capacitors, so the operating point has
+  no DC level there. Fix: every node whose fitted conductance can sit at zero has 1 nS to VSS in the
+  model (`g_leak`), a millionth of a port's conductance. The test then reads 0 V at both ports.
+
+### Cost of the bound
+Run with `signoff sim signoff/aquastep.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot
+-j 2 --out build/signoff/before` on 2026-12-20 on commit 39b3b20, and again with `--out
+build/signoff/bounded` on the working tree of branch model on 39b3b20 with the bounded fit alone:
+
+| Corner | Gain error at 2.44 GHz (dB) | Gain error over the band (dB) | Phase error (deg) | Spread error (deg) | Step error (dB) |
+|---|---|---|---|---|---|
+| tt | 0.099 to 0.096 | 0.117 to 0.116 | 0.78 to 0.72 | 0.05 to 0.01 | 0.121 to 0.115 |
+| ss_hot | 0.140 to 0.140 | 0.148 to 0.148 | 0.75 to 0.75 | 0.05 to 0.05 | 0.121 to 0.121 |
+| ss_cold | 0.125 to 0.122 | 0.134 to 0.131 | 0.72 to 0.68 | 0.23 to 0.19 | 0.115 to 0.114 |
+| ff_cold | 0.165 to 0.183 | 0.193 to 0.219 | 0.85 to 0.95 | 0.31 to 0.40 | 0.135 to 0.134 |
+| ss_lowrc_hot | 0.148 to 0.153 | 0.149 to 0.159 | 0.82 to 0.82 | 0.45 to 0.45 | 0.123 to 0.123 |
+
+The bound costs most at ff_cold, where four values were negative, and nothing at ss_hot, where only
+gload was (by 6e-15 S).
+
+### Agreement at the five locked corners
+Run with `signoff sim signoff/aquastep.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot
+-j 2` on 2026-12-20 on commit 60a0e80. The committed cards come from `make model-cards` on commit
+d090843, whose fitted values are the same. Against the run of `make model-cards`, the 1 nS leak of
+60a0e80 moved no printed figure by more than 4e-5.
+
+| Corner | Gain error at 2.44 GHz (dB) | Gain error over the band (dB) | Phase error (deg) | Spread error (deg) | Step error (dB) | Smallest step (dB) | Largest reflection (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.099 | 0.116 | 0.61 | 0.09 | 0.054 | 0.100 | -0.0060 |
+| ss_hot | 0.087 | 0.094 | 0.71 | 0.07 | 0.064 | 0.090 | -0.0143 |
+| ss_cold | 0.091 | 0.099 | 0.66 | 0.20 | 0.058 | 0.085 | -0.0184 |
+| ff_cold | 0.153 | 0.176 | 0.35 | 0.10 | 0.070 | 0.109 | -0.0065 |
+| ss_lowrc_hot | 0.147 | 0.147 | 0.59 | 0.33 | 0.062 | 0.096 | -0.0056 |
+
+The transistors' own smallest step in the same runs is 0.100 to 0.126 dB. Over 2.0 to 2.9 GHz at
+codes 0, 15 and 31 the S21 magnitude error is 0.15 to 0.19 dB and the S21 phase error 1.05 to
+1.56 deg. The S11 vector difference there is -32.4 dB at ff_cold (-34.1 dB before), where the bound
+holds the LNA's gate and the buffer's source at zero conductance, and -37.8 to -41.1 dB at the
+other corners.
+
+### Transient of the committed cards
+`tests/test_model_transient.py` runs each committed card at codes 0 and 31 in a 500 ns ngspice
+transient with 50 ohm at each port and a 1 mV tone at 2.44 GHz behind the input's 50 ohm, with the
+kit's init in the run folder. Growth is judged on the peak of \|v(rfin)\| and of \|v(rfout)\| over
+the last 100 ns against the 100 ns before: a settled tone repeats its peak, and the test fails when
+either peak rises by more than 1%. It also fails when the tone at RFOUT over its last 200 periods
+differs by more than 1% from an ac run of the same deck, so a dead or unsettled output cannot pass.
+
+On the cards of 39b3b20 the test failed at tt, ff_cold and ss_lowrc_hot at both codes, with RFIN's
+peak 236 times higher in the last window at tt and code 31, and passed at ss_hot and ss_cold, where the LNA's
+gate conductance was positive. The tt card of 39b3b20 is kept as `tests/cases/model_active_tt.spice`,
+on which the test must find growth at RFIN. On the cards of commit fad77b8, run by hand through the
+test's own functions, every peak repeats to the printed digit at both ports, and the settled tone
+lies within 0.4% of the ac run at every corner and code.
+
+### Committed cards against a fresh fit
+`make model-cards` now runs the model bench at the five locked corners and copies their cards into
+`model/`, one command. `make model-cards-check`, which `make test` runs after the release run,
+simulates each committed card and the release run's fresh card in the model bench's own deck at
+all 32 codes, and fails on any code whose S21 differs by more than 0.05 dB or 0.2 deg anywhere in
+2.40 to 2.48 GHz, or on a value that is in one card only. In a test, the tt card with fifteen values
+moved by 0.95% (gt1, gt2, the LNA's gm and transfer, the buffer's gm and load, gtop1, gm1, VGA1's Mc
+share and gtop2) differs at every one of the 32 codes, by 0.16 to 0.18 dB.
+
+### Planted step fault
+`tests/faults/model_g0_g1_exchanged.patch` makes the model read G0 as VGA1's two-unit bit and G1 as
+its one-unit bit. It is named twice in `signoff/aquastep.toml`, on model_step_error and on
+model_step_min. Run with `signoff run signoff/aquastep.toml --only faults -j 2 --out
+build/signoff/faults` on 2026-12-20 on commit 60a0e80 (21 minutes, faults check 5 of 5), the patch
+gave:
+
+| Corner | Step error (dB) | Smallest step (dB) | Gain error at 2.44 GHz (dB) |
+|---|---|---|---|
+| tt | 0.256 | -0.125 | 0.212 |
+| ss_hot | 0.231 | -0.112 | 0.183 |
+| ss_cold | 0.218 | -0.106 | 0.182 |
+| ff_cold | 0.293 | -0.146 | 0.278 |
+| ss_lowrc_hot | 0.246 | -0.123 | 0.257 |
+
+Its gain error stays within the 0.5 dB row, so only the step rows catch it. The same run caught the
+other faults: both coils at ten times their values failed phase_spread (27.9 to 34.7 deg) and
+model_phase_spread (27.6 to 34.6 deg), and the frozen code failed model_gain_error (18.1 to
+18.8 dB). Its clean copy met every row, and the stretch row phase_spread_stretch read 3.36 deg at
+ss_lowrc_hot against its 3 deg, as before. Compared by hand with the functions of
+`make model-cards-check`, the cards that the clean copy fitted agree with the committed ones in S21
+to 1e-15 dB.
+
+Open points:
+- The switch share above 1 in VGA1's stage deck is not understood.
+- The reflection row holds by 0.006 dB at tt and ss_lowrc_hot. Its worst point is at 0.1 GHz, where
+  the model's input is nearly lossless.
+
 ## Drawn cores fit for silicon
 
 The cores were reworked so that they survive their currents and their substrate: every bus, riser
