@@ -7,14 +7,14 @@
 # centre.
 set stages {
     vga1 {
-        unit 6.0
+        unit 12.0
         fingers 2
         pins {g0 g1}
         count {mc 10 md 1 g0 1 g1 2}
         row {mc mc mc mc g1 md mc mc g0 g1 mc mc mc mc}
     }
     vga2 {
-        unit 1.2
+        unit 1.4
         fingers 1
         pins {g2 g3 g4}
         count {mc 2 md 22 g2 4 g3 8 g4 16}

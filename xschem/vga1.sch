@@ -15,7 +15,7 @@ T {G0, 1 unit} 800 -290 0 0 0.2 0.2 {}
 T {G1, 2 units} 800 -550 0 0 0.2 0.2 {}
 T {pin RC, 2.4 kohm and 1 pF, 2.5 ns} 580 -30 0 0 0.2 0.2 {}
 T {1 pF is over 20x the switch gates} 580 -10 0 0 0.2 0.2 {}
-T {unit lvt W=6 L=0.15. 6 um units hold node A within 35 mV} 800 -640 0 0 0.2 0.2 {}
+T {unit lvt W=12 L=0.15. 12 um units hold node A within 16 mV} 800 -640 0 0 0.2 0.2 {}
 T {over the codes, and lvt leaves A its headroom} 800 -620 0 0 0.2 0.2 {}
 T {one instance per unit so that mismatch acts on each} 800 -600 0 0 0.2 0.2 {}
 N -340 0 -310 0 {lab=vss}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 -80 0 0 {name=l7 sig_type=std_logic lab=a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=Mc
 L=0.15
-W=60
+W=120
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 50 -160 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l11 sig_type=std_logic lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -160 0 0 {name=Md
 L=0.15
-W=6
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,7 +174,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -120 0 0 {name=Cg0 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 680 -90 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -160 0 0 {name=Mg0_0
 L=0.15
-W=6
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -203,7 +203,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -380 0 0 {name=Cg1 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 680 -350 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -420 0 0 {name=Mg1_0
 L=0.15
-W=6
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 800 -420 0 0 {name=l33 sig_type=std_logic lab=g1i}
 C {devices/lab_pin.sym} 890 -420 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -420 0 0 {name=Mg1_1
 L=0.15
-W=6
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -16,8 +16,8 @@ T {G3, 8 units} 800 -550 0 0 0.2 0.2 {}
 T {G4, 16 units} 800 -810 0 0 0.2 0.2 {}
 T {pin RC, 2.4 kohm and 1 pF, 2.5 ns} 580 -30 0 0 0.2 0.2 {}
 T {1 pF is over 20x the 16 G4 gates} 580 -10 0 0 0.2 0.2 {}
-T {unit lvt W=1.2 L=0.15 at about 0.17 V overdrive,} 800 -900 0 0 0.2 0.2 {}
-T {so 20 mV on a pin moves a carry step well under 0.1 dB} 800 -880 0 0 0.2 0.2 {}
+T {unit lvt W=1.4 L=0.15 at about 0.18 V overdrive at tt.} 800 -900 0 0 0.2 0.2 {}
+T {A wider unit loses the 15 to 16 step to 20 mV of pin skew.} 800 -880 0 0 0.2 0.2 {}
 T {one instance per unit so that mismatch acts on each} 800 -860 0 0 0.2 0.2 {}
 N -340 0 -310 0 {lab=vss}
 N -340 30 -340 50 {lab=vss}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 -80 0 0 {name=l7 sig_type=std_logic lab=a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=Mc
 L=0.15
-W=2.4
+W=2.8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 50 -160 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l11 sig_type=std_logic lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -160 0 0 {name=Md
 L=0.15
-W=26.4
+W=30.8
 nf=22
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -330,7 +330,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -120 0 0 {name=Cg2 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 680 -90 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -160 0 0 {name=Mg2_0
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 800 -160 0 0 {name=l25 sig_type=std_logic lab=g2i}
 C {devices/lab_pin.sym} 890 -160 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -160 0 0 {name=Mg2_1
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -362,7 +362,7 @@ C {devices/lab_pin.sym} 980 -160 0 0 {name=l27 sig_type=std_logic lab=g2i}
 C {devices/lab_pin.sym} 1070 -160 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -160 0 0 {name=Mg2_2
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 1160 -160 0 0 {name=l29 sig_type=std_logic lab=g2i}
 C {devices/lab_pin.sym} 1250 -160 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -160 0 0 {name=Mg2_3
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -407,7 +407,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -380 0 0 {name=Cg3 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 680 -350 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -420 0 0 {name=Mg3_0
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} 800 -420 0 0 {name=l39 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 890 -420 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -420 0 0 {name=Mg3_1
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,7 +439,7 @@ C {devices/lab_pin.sym} 980 -420 0 0 {name=l41 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 1070 -420 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -420 0 0 {name=Mg3_2
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -455,7 +455,7 @@ C {devices/lab_pin.sym} 1160 -420 0 0 {name=l43 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 1250 -420 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -420 0 0 {name=Mg3_3
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 1340 -420 0 0 {name=l45 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 1430 -420 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -420 0 0 {name=Mg3_4
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -487,7 +487,7 @@ C {devices/lab_pin.sym} 1520 -420 0 0 {name=l47 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 1610 -420 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -420 0 0 {name=Mg3_5
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -503,7 +503,7 @@ C {devices/lab_pin.sym} 1700 -420 0 0 {name=l49 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 1790 -420 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -420 0 0 {name=Mg3_6
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,7 +519,7 @@ C {devices/lab_pin.sym} 1880 -420 0 0 {name=l51 sig_type=std_logic lab=g3i}
 C {devices/lab_pin.sym} 1970 -420 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -420 0 0 {name=Mg3_7
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -548,7 +548,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -640 0 0 {name=Cg4 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 680 -610 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -680 0 0 {name=Mg4_0
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -564,7 +564,7 @@ C {devices/lab_pin.sym} 800 -680 0 0 {name=l61 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 890 -680 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -680 0 0 {name=Mg4_1
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -580,7 +580,7 @@ C {devices/lab_pin.sym} 980 -680 0 0 {name=l63 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 1070 -680 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -680 0 0 {name=Mg4_2
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -596,7 +596,7 @@ C {devices/lab_pin.sym} 1160 -680 0 0 {name=l65 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 1250 -680 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -680 0 0 {name=Mg4_3
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -612,7 +612,7 @@ C {devices/lab_pin.sym} 1340 -680 0 0 {name=l67 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 1430 -680 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -680 0 0 {name=Mg4_4
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -628,7 +628,7 @@ C {devices/lab_pin.sym} 1520 -680 0 0 {name=l69 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 1610 -680 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -680 0 0 {name=Mg4_5
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -644,7 +644,7 @@ C {devices/lab_pin.sym} 1700 -680 0 0 {name=l71 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 1790 -680 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -680 0 0 {name=Mg4_6
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -660,7 +660,7 @@ C {devices/lab_pin.sym} 1880 -680 0 0 {name=l73 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 1970 -680 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -680 0 0 {name=Mg4_7
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -676,7 +676,7 @@ C {devices/lab_pin.sym} 2060 -680 0 0 {name=l75 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 2150 -680 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 -680 0 0 {name=Mg4_8
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 2240 -680 0 0 {name=l77 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 2330 -680 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -680 0 0 {name=Mg4_9
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -708,7 +708,7 @@ C {devices/lab_pin.sym} 2420 -680 0 0 {name=l79 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 2510 -680 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 -680 0 0 {name=Mg4_10
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -724,7 +724,7 @@ C {devices/lab_pin.sym} 2600 -680 0 0 {name=l81 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 2690 -680 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 -680 0 0 {name=Mg4_11
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -740,7 +740,7 @@ C {devices/lab_pin.sym} 2780 -680 0 0 {name=l83 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 2870 -680 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -680 0 0 {name=Mg4_12
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -756,7 +756,7 @@ C {devices/lab_pin.sym} 2960 -680 0 0 {name=l85 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 3050 -680 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 -680 0 0 {name=Mg4_13
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -772,7 +772,7 @@ C {devices/lab_pin.sym} 3140 -680 0 0 {name=l87 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 3230 -680 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 -680 0 0 {name=Mg4_14
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -788,7 +788,7 @@ C {devices/lab_pin.sym} 3320 -680 0 0 {name=l89 sig_type=std_logic lab=g4i}
 C {devices/lab_pin.sym} 3410 -680 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3540 -680 0 0 {name=Mg4_15
 L=0.15
-W=1.2
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

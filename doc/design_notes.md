@@ -956,3 +956,190 @@ No block stops working at any corner. The supply guards come close at one corner
 C at 85 C and 1.9 V: the IP draws 19.20 mA against the 19.95 mA top of its window (1.5 times
 13.3 mA), and VGA1's stage bench 14.59 mA against 14.70 mA. A little more current there would make
 those benches print no figure. We leave the windows as they are and record the margin here.
+
+## Compensation over the crossed corners
+
+Each VGA stage's coil LM joins S to A, and its null balances the units' conductance against the
+capacitance at S and A. With LM alone the worst spread over the 61 corners of `make cross-corners`
+was 3.53 deg (LM1 = 1.4 nH, LM2 = 0.575 nH, "LM sweep on the final cores"), against the 3 degree
+stretch. The two ends of the null were ss FETs with low R and C at 85 C and 1.9 V
+(ss_rclow_hot_1v9) and ff FETs with high R and C at -40 C and 1.9 V (ff_rchigh_cold_1v9). We now use
+12 um VGA1 units, 1.4 um VGA2 units, LM1 = 0.4 nH and LM2 = 0.375 nH, which hold the spread to
+2.94 deg at every one of the 61 corners.
+
+Every run below was made on 2026-12-20 from the working tree of branch comp on 39b3b20. Runs named
+as kept in build/ used a configuration there that includes `signoff/vga1.toml`, `signoff/vga2.toml`
+or `benches/cross_corners.toml` and the 61 corners. An attempt that had not been applied to the
+project was simulated from copies of the netlists and of the stage table of `layout/vga.tcl` in
+build/, drawn by the same script. These configurations are not part of the project.
+
+### Diagnosis
+The operating point of one unit of each kind at code 31, read on the schematics (`signoff sim ...
+op --schematic` of a deck kept in build/ that instantiates the IP as the sp bench does):
+
+| At code 31, before the change | tt | ss_rclow_hot_1v9 | ff_rchigh_cold_1v9 |
+|---|---|---|---|
+| Reference current into each VGA's replica (uA) | 125.7 | 176.2 | 91.8 |
+| VGA2 transconductor current (mA) | 2.61 | 3.60 | 2.34 |
+| VGA2 switch unit current (uA) | 49.7 | 66.6 | 47.0 |
+| VGA2 switch unit VGS - VTH (V) and gm/ID (1/V) | 0.20, 8.5 | 0.29, 6.1 | 0.14, 10.5 |
+| VGA2 switch unit g = gm + gmbs + gds (mS) | 0.478 | 0.455 | 0.557 |
+| VGA2 switch unit C at its source, css + capbs (fF) | 0.91 | 0.99 | 0.81 |
+| VGA2 switch unit g^2/C (mS^2/fF) | 0.252 | 0.208 | 0.382 |
+| VGA2 Mc and Md unit g (mS) | 0.480, 0.482 | 0.460, 0.465 | 0.545, 0.536 |
+| VGA1 unit g (mS) and C (fF) | 2.30, 4.53 | 2.22, 4.89 | 2.71, 4.12 |
+| VGA2 transconductor drain junction capbd (fF) | 27.9 | 32.4 | 21.9 |
+| Node A2 (V) | 0.91 | 0.90 | 1.06 |
+
+The units do not follow the reference. From ff_rchigh_cold_1v9 to ss_rclow_hot_1v9 the reference
+rises by 92% and a VGA2 unit's current by 42%, yet its conductance falls by 18%. The units sit in
+strong inversion near velocity saturation (VGS - VTH of 0.14 to 0.29 V), so g follows mobility and
+barely follows current. Their source capacitance rises by 22% at the slow, hot end, mostly in the
+junction. g^2/C therefore falls 1.8 times from one end to the other in both stages, and the
+transconductor's drain junction moves 1.5 times the same way.
+
+VGA2 carries the motion. Swept alone on the extracted cores (stage benches from configurations kept
+in build/, `--at lm2=0.2n,...,1.4n` and `--at lm1=0.2n,...,6n`), VGA2's smallest spread lies at
+LM2 = 0.2 nH or below at ff_rchigh_cold_1v9 (1.03 deg), 0.6 nH at tt (0.88 deg) and 1.2 nH at
+ss_rclow_hot_1v9 (0.72 deg). VGA1's spread moves by at most 0.27 deg over LM1 from 0.2 to 6 nH at
+these three corners (0.94 to 1.15 deg at ss_rclow_hot_1v9). VGA1 has one dump unit, and the coil's
+term grows with the units that leave A, so LM1 can do little there.
+
+The null moves six times or more, far more than g^2/C alone explains. Code 0 sets VGA2's spread.
+Read against code 7 with LM2 at 1 pH (node probes in a copy of VGA2's stage deck kept in build/),
+code 0 lags at the output by 4.84 deg at ss_rclow_hot_1v9, 2.98 deg at tt and 1.10 deg at
+ff_rchigh_cold_1v9.
+
+| Code 0 against code 7, LM2 = 1 pH (deg) | tt | ss_rclow_hot_1v9 | ff_rchigh_cold_1v9 |
+|---|---|---|---|
+| VGA2's gate (Miller term on VGA1's tank) | -1.29 | -1.73 | -0.81 |
+| node A against VGA2's gate | -3.49 | -4.48 | -2.61 |
+| output against node A | +1.80 | +1.37 | +2.32 |
+| LM2 from 1 pH to 0.575 nH, at the output | +2.68 | +2.42 | +3.24 |
+
+The Miller term at VGA2's gate and node A's own term move by 2.1 and 1.7 times between the ends.
+On the extracted core the output also leads node A by about 2.3 deg more than on the schematic, at
+all three corners alike. We take it to be the out-to-S coupling left inside the units, which was not
+separated further. It acts as a fixed part of the compensation and cancels about two thirds of the
+schematic's lag at ff_rchigh_cold_1v9, whose null then falls near zero, but only about a third at
+ss_rclow_hot_1v9.
+
+### Attempts
+
+| Attempt | LM1, LM2 (nH) | Worst of 61 corners | Other rows |
+|---|---|---|---|
+| none (start) | 1.4, 0.575 | 3.53 deg, ff_rchigh_cold_1v9 | all hold |
+| 1. VGA2 bias 30% higher | 2.5, 0.525 | 3.59 deg, ss_rclow_hot_1v9 (60 corners) | no figure at ff_rclow_hot_1v9 |
+| 2a. VGA2 units 2.4 um | 2.5, 0.1 | 2.73 deg, ss_rclow_hot_1v9 | pin-skew step -0.50 dB at ss_cold, coils at 1 and 0.17 nH |
+| 2b. VGA2 units 2.0 um, VGA1 units 10 um | 1.0, 0.17 | 2.54 deg, ff_rchigh_hot_1v7 | pin-skew step -0.24 dB at ss_cold |
+| 3. VGA2 units 1.4 um, VGA1 units 12 um | 0.4, 0.375 | 2.94 deg, ss_rclow_hot_1v9 | all hold |
+
+Attempt 1 raised VGA2's current to test whether g follows the bias. The output device of the
+reference that feeds VGA2 (M7) went from W = 25 to 32.5 um. The coils were narrowed at eight hard
+corners and the best pair run over all 61 (uncomp bench, configuration kept in build/). The spread
+did not improve, which agrees with the diagnosis, since more current raises the units' conductance
+little. The IP then draws 19.96 mA at ff_rclow_hot_1v9, above the top of its 19.95 mA window, so
+that corner prints no figure, and 13.68 mA at tt. Rejected.
+
+Attempt 2 lowered the units' current density by their width at the same current. The
+transconductor's capacitance, the most corner-dependent part at A, then weighs less against the
+units' conductance. On VGA2's schematic stage bench the worst spread over seven hard corners, at the
+best LM2 of each grid, fell from 3.58 deg with 1.2 um units to 1.81 deg with 3.6 um units, and rose
+with narrower units. On the extracted cores, 2.4 um VGA2 units (2a) gave 2.73 deg over the 61 corners,
+and 10 um VGA1 units with 2.0 um VGA2 units (2b) gave 2.54 deg. The second figure comes from the
+uncomp bench over the 61 corners with LM1 = 1 nH and LM2 = 0.16 to 0.18 nH, run from the working
+tree with those widths applied. Both broke the pin-skew row. With G3 to G0 at VDD + 20 mV and G4 at
+VDD - 20 mV, a wider unit runs at a higher gm/ID, so the skew takes more current from G4 and the
+step from code 15 to 16 falls below zero. Attempt 2b missed the row at 20 of the 61
+corners (-0.39 dB at fs_rchigh_cold_1v7, `make cross-corners JOBS=3`) and at ss_cold. Both also
+moved LM2 down to 0.1 to 0.17 nH, where the inductance of the wires to the coil, which no bench
+holds, would be a sizeable part of LM2. Rejected.
+
+Attempt 3 widens VGA1's units only as far as the phase needs and VGA2's only as far as the pin skew
+allows. VGA1's width barely moves the pin-skew step (0.104 against 0.109 dB at ss_cold with 10 um
+VGA1 units). VGA2's width was set from the pin-skew step at four cold corners with high R and C
+(sp bench with the row's skew, coils at 1 and 0.17 nH, configurations kept in build/):
+
+| VGA2 unit width (um) | 1.2 | 1.4 | 1.6 | 2.0 | 2.4 |
+|---|---|---|---|---|---|
+| smallest pin-skew step (dB) | 0.109 | 0.026 | -0.119 | -0.399 | -0.657 |
+
+With 1.4 um VGA2 units, VGA1 at 8, 10, 12 and 14 um gave 3.18, 2.99, 2.94 and 2.98 deg at the best
+point of a coarse coil grid over the six hardest corners. We took 12 um. The coils were narrowed on
+those six corners with LM1 at 0.25, 0.4 and 0.55 nH and LM2 from 0.36 to 0.39 nH in 10 pH steps
+(`signoff sim benches/cross_corners.toml uncomp`), and confirmed over all 61 with LM1 = 0.4 nH and
+LM2 = 0.37, 0.375 and 0.38 nH (2.96, 2.94 and 2.97 deg). At 0.375 nH the two ends balance,
+ss_rclow_hot_1v9 at 2.936 deg and ff_rchigh_cold_1v9 at 2.933 deg. The operating point of the new
+units at those two corners gives a VGA1 unit g of 3.28 and 3.65 mS, so its ratio between the ends
+went from 0.82 to 0.90. VGA2's 1.4 um unit keeps the ratio of the 1.2 um unit (0.82).
+
+### The change in the project
+- `layout/vga.tcl`, stage table: VGA1 unit 12.0 um (two 6 um fingers), VGA2 unit 1.4 um. Unit
+  counts, fingers and the row order are unchanged.
+- `xschem/vga1.sch`: Mc W = 120, nf = 20; Md, Mg0_0, Mg1_0 and Mg1_1 W = 12, nf = 2.
+- `xschem/vga2.sch`: Mc W = 2.8, nf = 2; Md W = 30.8, nf = 22; every switch unit W = 1.4.
+- `spice/lm.spice`: LM1 = 0.4 nH, LM2 = 0.375 nH.
+
+`signoff run signoff/vga1.toml` and `signoff run signoff/vga2.toml` end in SIGNOFF PASS, DRC and LVS
+included, and both of VGA2's planted faults are caught. The cores measure 4515 um^2 (VGA1) and
+5495 um^2 (VGA2).
+
+### Rows with the change
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|---|
+| gain_max (dB) | at least 10 | 20.15 | 14.18 | 13.48 | 27.97 | 21.53 |
+| gain_range (dB) | at least 12 | 18.28 | 18.08 | 17.97 | 18.66 | 18.32 |
+| gain_step (dB) | at least 0.01 | 0.099 | 0.087 | 0.086 | 0.113 | 0.090 |
+| gain_step_pin_skew (dB) | at least 0.01 | 0.112 | 0.098 | 0.101 | 0.129 | 0.099 |
+| phase_spread (deg) | at most 6, stretch 3 | 1.63 | 2.11 | 2.11 | 1.57 | 2.83 |
+| phase_spread before, release run of bbe9357 (deg) | | 2.06 | 2.58 | 2.52 | 1.31 | 3.36 |
+| noise_figure (dB) | at most 5.5 | 2.89 | 4.27 | 3.19 | 1.81 | 3.11 |
+| s11 (dB) | at most -10 | -23.4 | -17.0 | -16.6 | -15.2 | -17.6 |
+| s22 (dB) | at most -10 | -18.4 | -14.3 | -16.4 | -19.0 | -18.2 |
+| rollet_k | above 1 | 1213 | 4259 | 3795 | 291 | 1536 |
+| rollet_delta | below 1 | 0.809 | 0.755 | 0.767 | 0.859 | 0.846 |
+| IP supply at the operating point (mA) | 6.65 to 19.95 | 13.22 | 12.54 | 9.04 | 15.01 | 16.80 |
+| stage_phase_spread, VGA1 (deg) | at most 6 | 0.21 | 0.11 | 0.06 | 0.33 | 0.48 |
+| stage_phase_spread, VGA2 (deg) | at most 6 | 1.14 | 1.32 | 1.17 | 0.44 | 2.76 |
+| VGA2's smallest step less VGA1's range (dB) | at least 0.1 | 0.256 | 0.296 | 0.295 | 0.224 | 0.282 |
+
+From `signoff sim signoff/aquastep.toml sp noise stab --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot
+--samples 0 -j 3` and `signoff sim signoff/vga1.toml stage` and `signoff/vga2.toml stage` at the
+same corners. Every row holds, and the stretch is met at all five. Further runs of the same tree:
+- Power at tt (`signoff sim signoff/aquastep.toml power --corner tt --samples 0`) is 24.06 mW,
+  against 23.86 mW before. The wider units raise node A, and the transconductors then draw more
+  (3% in VGA1 and 1% in VGA2 at tt).
+- Mismatch at tt (`sp --corner tt --samples 30`) gives gain_step_mismatch 0.091 dB,
+  phase_spread_mismatch 1.98 deg and gain_step_pin_skew_mismatch 0.105 dB.
+- The uncompensated spread at tt (both coils at 1 pH) is 2.48 deg, against 3.49 deg before.
+- `make cross-corners JOBS=3` holds every row at all 61 corners. gain_max is lowest at
+  fs_rchigh_hot_1v7 (13.45 dB, 13.67 before), gain_step at ss_cold (0.086 dB, 0.097 before) and
+  the pin-skew step at fs_rchigh_cold_1v7 (0.043 dB, 0.105 before). The IP draws 19.50 mA at
+  ff_rclow_hot_1v9 (19.20 before).
+- The stage benches over the 61 corners (configurations kept in build/) read 0.06 to 0.50 deg for
+  VGA1 over 60 corners and 0.44 to 2.77 deg for VGA2, and VGA2's smallest step lies at least
+  0.214 dB above VGA1's range. VGA1's stage bench draws 14.77 mA at ff_rclow_hot_1v9, above its
+  14.70 mA window, so that corner prints no stage figure.
+- `make design-run` finds every pin's MIM at least 64.9 times the gate capacitance of its units at
+  code 31 (smallest on G1).
+- `make rc` at tt reads 0.36 deg for VGA1 and 1.68 deg for VGA2 in the RC view, against 0.21 and
+  1.14 deg on the capacitance-only view. The gap in VGA2 (0.54 deg) is the one the design review's
+  V5 describes, and the coils are still chosen on the capacitance-only view.
+- `make current-density` finds every conductor within the kit's limits (at most 2.36 mA/um on metal
+  and 0.16 mA per cut), but the worst simulated currents now lie up to 1.5% above the layout's DC
+  current table (VGA1's vss bar at 3.60 mA against 3.55 mA, VGA2's A bus at 3.32 mA against
+  3.30 mA), so the target fails until that table is raised.
+
+Not run with the change: the start-up, loop, tran, tran_codes, linearity and model benches, noise
+and stability at the crossed corners, mismatch away from tt, and the faults check of
+`signoff/aquastep.toml`. The coil fault's patch still carries the old coil values and no longer
+applies. With both coils at ten times the new values the uncompensated bench reads 15.6 to 23.1 deg
+at the five corners, so a patch rebased to them would still fail phase_spread. The committed model
+cards were fitted on the old cores and coils. The stage benches' copies of the neighbouring stage
+(the VGA1 copy in VGA2's bench, the VGA2 copy in VGA1's bench) still hold the old unit widths.
+
+The margin to the stretch is small, 0.06 deg at ss_rclow_hot_1v9 and ff_rchigh_cold_1v9. A VGA2
+unit wider than 1.4 um would buy more phase but loses the pin-skew row first, so the next step on
+this cause is a pin tolerance that allows a lower current density in VGA2, or a bias that holds
+the units' conductance without raising the IP's current at ff_rclow_hot_1v9.
