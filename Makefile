@@ -76,7 +76,7 @@ LM_FINE := build/signoff/lm_sweep.fine
 # A coarse grid first, then a fine grid about the coarse grid's best pair.
 lm-sweep: setup netlist layout
 	@test -n "$(CROSSED_CORNERS)" || { echo "no corners read from $(CROSSED)"; exit 1; }
-	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --out $(LM_COARSE) --at lm1=0.6n,1n,1.4n --at lm2=0.5n,0.7n,0.9n,1.1n
+	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --out $(LM_COARSE) --at lm1=0.2n,0.4n,0.8n --at lm2=0.2n,0.3n,0.4n,0.5n,0.6n
 	$(SIGNOFF) sim $(CROSSED) uncomp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS) --out $(LM_FINE) $$($(PYTHON) tools/sweep_table.py $(LM_COARSE)/spec/values.csv phase_spread_uncompensated --fine-grid)
 	$(PYTHON) tools/sweep_table.py $(LM_COARSE)/spec/values.csv $(LM_FINE)/spec/values.csv phase_spread_uncompensated --worst max
 
@@ -218,3 +218,13 @@ rc: setup netlist layout
 	  echo && $(PYTHON) tools/compare_stage.py build/signoff/rc_$${core}_c/spec/stage build/signoff/rc_$${core}_contacts/spec/stage \
 	    --corners $(LOCKED_CORNERS) --stage $$core --codes $$codes --names c-only,rc-contacts-shorted --target 0.3 --brief || exit 1; \
 	done
+
+# The IP's S-parameters with both cores extracted with wire resistance against the signed-off view,
+# at the locked corners, each code's phase against code 31 compared over the band
+.PHONY: rc-ip
+
+rc-ip: setup netlist layout
+	$(SIGNOFF) sim $(CONFIG) sp --corner $(LOCKED_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/rc_ip_c
+	$(SIGNOFF) sim benches/aquastep_rc.toml sp --corner $(LOCKED_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/rc_ip
+	$(PYTHON) tools/compare_stage.py build/signoff/rc_ip_c/spec/sp build/signoff/rc_ip/spec/sp \
+	  --corners $(LOCKED_CORNERS) --stage aquastep --codes 32 --names c-only,rc --brief

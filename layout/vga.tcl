@@ -37,16 +37,16 @@ set transconductor {fingers 20 width 5}
 # carry the switches' current through the coil. Every width and cut count below is sized from here.
 set currents {
     vga1 {
-        a_bus 3.40 s_bus 0.75 vdump_bus 0.31 out_bus 3.15 vss_bar 3.55 ib 0.17
+        a_bus 3.44 s_bus 0.75 vdump_bus 0.32 out_bus 3.19 vss_bar 3.61 ib 0.17
         a_shunt 0.75 s_shunt 0.75 a_strap 0.75 s_strap 0.75
-        transconductor_drain 0.34 transconductor_source 0.34
-        out_riser 0.16 a_riser 0.31 s_riser 0.24 vdump_riser 0.16
+        transconductor_drain 0.35 transconductor_source 0.35
+        out_riser 0.16 a_riser 0.32 s_riser 0.25 vdump_riser 0.16
     }
     vga2 {
-        a_bus 3.30 s_bus 1.75 vdump_bus 2.90 out_bus 1.85 vss_bar 3.50 ib 0.17
+        a_bus 3.32 s_bus 1.75 vdump_bus 2.93 out_bus 1.86 vss_bar 3.50 ib 0.17
         a_shunt 1.75 s_shunt 1.75 a_strap 1.75 s_strap 1.75
-        transconductor_drain 0.33 transconductor_source 0.33
-        out_riser 0.13 a_riser 0.27 s_riser 0.13 vdump_riser 0.14
+        transconductor_drain 0.34 transconductor_source 0.34
+        out_riser 0.14 a_riser 0.27 s_riser 0.13 vdump_riser 0.14
     }
 }
 

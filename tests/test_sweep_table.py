@@ -60,7 +60,7 @@ def test_runs_that_disagree_fail(tmp_path):
 
 def test_fine_grid_about_best_pair():
     values = sweep_table.read_values(VALUES, [ROW])
-    assert sweep_table.fine_grid(values, ROW) == ["--at lm1=1n", "--at lm2=0.7n,0.725n,0.75n,0.775n,0.825n,0.85n,0.875n,0.9n"]
+    assert sweep_table.fine_grid(values, ROW) == ["--at lm1=0.8n,1n,1.2n", "--at lm2=0.7n,0.725n,0.75n,0.775n,0.8n,0.825n,0.85n,0.875n,0.9n"]
 
 
 def test_fine_grid_needs_both_coils(tmp_path):

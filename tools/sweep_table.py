@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from datasheet_tables import read_values_file  # noqa: E402
 
-# Fine grid about the coarse grid's best pair, in nH. LM1 moves the worst case by about 0.1 deg over
-# 0.6 to 1.4 nH, so the fine grid keeps the coarse grid's LM1 and refines LM2 alone.
-FINE_LM1_STEPS = (0.0,)
-FINE_LM2_STEPS = (-0.1, -0.075, -0.05, -0.025, 0.025, 0.05, 0.075, 0.1)
+# Fine grid about the coarse grid's best pair, in nH. LM2 sets the null; LM1 trades the two ends of
+# it by a few hundredths of a degree, so the fine grid also steps LM1 once either side.
+FINE_LM1_STEPS = (-0.2, 0.0, 0.2)
+FINE_LM2_STEPS = (-0.1, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05, 0.075, 0.1)
 SETTING = re.compile(r"^(\w+)=(\S+)$")
 
 
