@@ -64,9 +64,10 @@ test: setup netlist layout model
 
 # DESIGN RUNS
 CROSSED := benches/cross_corners.toml
+CROSSED_POINTS := benches/crossed_points.toml
 LOCKED_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot
 comma := ,
-CROSSED_CORNERS := $(subst $(eval) ,$(comma),$(strip $(shell sed -n 's/^ *{ name = "\([a-z0-9_]*\)".*/\1/p' $(CROSSED))))
+CROSSED_CORNERS := $(subst $(eval) ,$(comma),$(strip $(shell sed -n 's/^ *{ name = "\([a-z0-9_]*\)".*/\1/p' $(CROSSED_POINTS))))
 CORNERS_ALL := $(LOCKED_CORNERS),$(CROSSED_CORNERS)
 JOBS := 4
 LM_COARSE := build/signoff/lm_sweep.coarse
@@ -85,6 +86,22 @@ cross-corners: setup netlist layout
 	@test -n "$(CROSSED_CORNERS)" || { echo "no corners read from $(CROSSED)"; exit 1; }
 	$(SIGNOFF) sim $(CROSSED) sp --corner $(CORNERS_ALL) --samples 0 -j $(JOBS)
 	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.sp/spec/values.csv gain_max gain_step phase_spread s11 s22 --corners $(CROSSED)
+
+# Each block's shortest bench at the same corners: the reference's start-up after both ramps, and
+# each drawn core's stage bench; a corner whose bench printed nothing is listed as such
+.PHONY: cross-blocks
+
+cross-blocks: setup netlist layout
+	@test -n "$(CROSSED_CORNERS)" || { echo "no corners read from $(CROSSED_POINTS)"; exit 1; }
+	$(SIGNOFF) sim $(CROSSED) startup --corner $(CORNERS_ALL) --samples 0 -j $(JOBS)
+	$(PYTHON) tools/sweep_table.py build/signoff/cross_corners.sim.startup/spec/values.csv startup --corners $(CROSSED)
+	@failed=0; for core in vga1 vga2; do \
+	  $(SIGNOFF) sim benches/cross_corners_stage.toml stage -D core=$$core --corner $(CORNERS_ALL) -j $(JOBS) \
+	    --out build/signoff/cross_corners_$$core >build/signoff/cross_corners_$$core.log 2>&1 || failed=1; \
+	  $(PYTHON) tools/sweep_table.py --posts build/signoff/cross_corners_$$core/spec/stage \
+	    phase_spread_deg step_min_db idd_ma --corners $(CROSSED) || failed=1; \
+	done; \
+	test $$failed = 0 || { echo "cross-blocks: a stage bench printed no figure at some corner (listed above with its reason)"; exit 1; }
 
 # Pins through 1 kohm against ideal pins at tt
 pins-ideal: setup netlist layout

@@ -92,6 +92,19 @@ def test_corner_table_shows_supply(tmp_path):
                          "| tt vdd=1.7 | tt | typical | 27 | 1.7 | 19.000 |"]
 
 
+def test_corner_without_figure_is_listed(tmp_path):
+    (tmp_path / "crossed.toml").write_text(
+        'corner = [\n'
+        '  { name = "tt", process = "tt", vdd = 1.8, temp = 27 },\n'
+        '  { name = "ff_rclow_hot_1v9", process = "ff", vdd = 1.9, temp = 85, res = "low", cap = "low" },\n]\n')
+    corners = sweep_table.read_corners(tmp_path / "crossed.toml", root=tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "stage_phase_spread,tt,0.5,deg,extracted\n")
+    lines = sweep_table.corner_table(sweep_table.read_values(path, ["stage_phase_spread"]), ["stage_phase_spread"], corners)
+    assert lines[2:] == ["| tt | tt | typical | 27 | 1.8 | 0.500 |",
+                         "| ff_rclow_hot_1v9 | ff | low | 85 | 1.9 | no value |"]
+
+
 def test_unknown_corner_fails(tmp_path):
     (tmp_path / "crossed.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
     corners = sweep_table.read_corners(tmp_path / "crossed.toml", root=tmp_path)
@@ -119,3 +132,46 @@ def test_setting_without_every_corner_fails(tmp_path):
     path.write_text("\n".join(line for line in VALUES.read_text().splitlines() if "ss_hot lm1=1n lm2=1.2n" not in line))
     with pytest.raises(ValueError):
         sweep_table.worst_by_setting(sweep_table.read_values(path, [ROW]), ROW, "max")
+
+
+# FIGURES FROM THE RUN FOLDERS
+
+def write_post(folder, corner, text):
+    run = folder / corner
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+
+
+def test_post_logs_with_a_silent_run(tmp_path):
+    write_post(tmp_path, "tt", "idd_ma = 9.77\nphase_spread_deg = 0.195\n")
+    write_post(tmp_path, "ss_hot", "idd_ma = 8.5\nphase_spread_deg = 0.62\n")
+    write_post(tmp_path, "ff_rclow_hot_1v9", "supply current 14.85 mA lies outside 4.90 to 14.70 mA, so no figure is printed\n")
+    values, reasons = sweep_table.read_post_logs(tmp_path, ["phase_spread_deg"])
+    assert values == {"phase_spread_deg": {"tt": 0.195, "ss_hot": 0.62}}
+    assert reasons == {"ff_rclow_hot_1v9": "supply current 14.85 mA lies outside 4.90 to 14.70 mA, so no figure is printed"}
+
+
+def test_post_logs_missing_log_fails(tmp_path):
+    write_post(tmp_path, "tt", "phase_spread_deg = 0.195\n")
+    (tmp_path / "ss_hot").mkdir()
+    with pytest.raises(ValueError):
+        sweep_table.read_post_logs(tmp_path, ["phase_spread_deg"])
+
+
+@pytest.mark.parametrize("text", ["phase_spread_deg = nan\n", "phase_spread_deg = 1.2.3\n", "idd_ma = 9.7\n"])
+def test_post_logs_garbled_or_short_fails(tmp_path, text):
+    write_post(tmp_path, "tt", text)
+    with pytest.raises(ValueError):
+        sweep_table.read_post_logs(tmp_path, ["phase_spread_deg"])
+
+
+def test_post_logs_without_runs_fails(tmp_path):
+    with pytest.raises(ValueError):
+        sweep_table.read_post_logs(tmp_path / "absent", ["phase_spread_deg"])
+
+
+def test_silent_run_fails_the_table(tmp_path, capsys):
+    write_post(tmp_path, "tt", "phase_spread_deg = 0.195\n")
+    write_post(tmp_path, "ss_hot", "supply current 3.0 mA lies outside 4.90 to 14.70 mA, so no figure is printed\n")
+    assert sweep_table.main(["--posts", str(tmp_path), "phase_spread_deg"]) == 1
+    assert "ss_hot: no figure, supply current 3.0 mA" in capsys.readouterr().out

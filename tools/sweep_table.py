@@ -17,6 +17,7 @@ from datasheet_tables import read_values_file  # noqa: E402
 FINE_LM1_STEPS = (-0.2, 0.0, 0.2)
 FINE_LM2_STEPS = (-0.1, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05, 0.075, 0.1)
 SETTING = re.compile(r"^(\w+)=(\S+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # VALUES
@@ -37,6 +38,38 @@ def read_values(paths, rows):
     if missing:
         raise ValueError(f"{', '.join(map(str, paths))}: no value for {', '.join(missing)}")
     return merged
+
+
+def read_post_logs(folder, names):
+    """({name: {corner: value}}, {corner: reason}) from the post.log of every corner's run folder of a
+    bench; a run whose script printed no figure gives its last line as the reason."""
+    runs = sorted(path for path in Path(folder).iterdir() if path.is_dir()) if Path(folder).is_dir() else []
+    if not runs:
+        raise ValueError(f"{folder}: no run folders")
+    values = {name: {} for name in names}
+    reasons = {}
+    for run in runs:
+        log = run / "post.log"
+        if not log.is_file():
+            raise ValueError(f"{log}: missing")
+        lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+        found = {}
+        for line in lines:
+            match = FIGURE.match(line)
+            if match:
+                value = float(match.group(2))
+                if not math.isfinite(value):
+                    raise ValueError(f"{log}: {line!r} is not a finite figure")
+                found[match.group(1)] = value
+        if not found:
+            reasons[run.name] = lines[-1] if lines else "empty post.log"
+            continue
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)} among its figures")
+        for name in names:
+            values[name][run.name] = found[name]
+    return values, reasons
 
 
 def split_where(where):
@@ -92,6 +125,11 @@ def corner_table(values, rows, corners=None):
             description[-1] = dict(SETTING.match(item).groups() for item in settings.split())["vdd"]
         cells = [f"{values[row][where]:.3f}" if where in values[row] else "no value" for row in rows]
         lines.append(f"| {where} | " + " | ".join(description + cells) + " |")
+
+    # A corner whose runs printed no figure at all still gets its line
+    seen = {split_where(where)[0] for where in places}
+    for corner in sorted(set(corners or ()) - seen):
+        lines.append(f"| {corner} | " + " | ".join(corner_columns(corners[corner]) + ["no value"] * len(rows)) + " |")
     return lines
 
 
@@ -168,12 +206,20 @@ def main(argv=None):
     parser.add_argument("--worst", choices=["max", "min"], help="one row, tabled by setting with its worst corner")
     parser.add_argument("--corners", help="configuration whose corners give each line's FET, R and C, temperature and supply")
     parser.add_argument("--fine-grid", action="store_true", help="print --at arguments for a finer LM grid about the best pair")
+    parser.add_argument("--posts", metavar="FOLDER",
+                        help="read the figures that the bench's script printed in each corner's run folder under FOLDER, "
+                             "in place of values.csv; the inputs are then figure names")
     args = parser.parse_args(argv)
-    paths = [item for item in args.inputs if item.endswith(".csv")]
-    rows = [item for item in args.inputs if not item.endswith(".csv")]
-    if not paths or not rows:
-        parser.error("give one or more values.csv files and one or more rows")
-    values = read_values(paths, rows)
+    reasons = {}
+    if args.posts:
+        rows = args.inputs
+        values, reasons = read_post_logs(args.posts, rows)
+    else:
+        paths = [item for item in args.inputs if item.endswith(".csv")]
+        rows = [item for item in args.inputs if not item.endswith(".csv")]
+        if not paths or not rows:
+            parser.error("give one or more values.csv files and one or more rows")
+        values = read_values(paths, rows)
 
     if args.fine_grid:
         if len(rows) != 1:
@@ -186,8 +232,9 @@ def main(argv=None):
         lines = worst_by_setting(values, rows[0], args.worst)
     else:
         lines = corner_table(values, rows, read_corners(args.corners) if args.corners else None)
+        lines += [f"{corner}: no figure, {reason}" for corner, reason in sorted(reasons.items())]
     print("\n".join(lines))
-    return 0
+    return 1 if reasons else 0
 
 
 if __name__ == "__main__":
