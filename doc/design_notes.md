@@ -1324,9 +1324,11 @@ Each VGA stage's coil LM joins S to A, and its null balances the units' conducta
 capacitance at S and A. With LM alone the worst spread over the 61 corners of `make cross-corners`
 was 3.53 deg (LM1 = 1.4 nH, LM2 = 0.575 nH, "LM sweep on the final cores"), against the 3 degree
 stretch. The two ends of the null were ss FETs with low R and C at 85 C and 1.9 V
-(ss_rclow_hot_1v9) and ff FETs with high R and C at -40 C and 1.9 V (ff_rchigh_cold_1v9). We now use
-12 um VGA1 units, 1.4 um VGA2 units, LM1 = 0.4 nH and LM2 = 0.375 nH, which hold the spread to
-2.94 deg at every one of the 61 corners.
+(ss_rclow_hot_1v9) and ff FETs with high R and C at -40 C and 1.9 V (ff_rchigh_cold_1v9). The
+attempts below were made on the end-fed cores. The third stands: 12 um VGA1 units and 1.4 um VGA2
+units, which there held the spread to 2.94 deg at every one of the 61 corners with LM1 = 0.4 nH and
+LM2 = 0.375 nH. On the cores fed at their centre the coils were chosen again, LM1 = 0.6 nH and
+LM2 = 0.4 nH, and the worst point reads 3.07 deg ("Final cores and coils").
 
 Every run below was made on 2026-12-20 from the working tree of branch comp on 39b3b20. Runs named
 as kept in build/ used a configuration there that includes `signoff/vga1.toml`, `signoff/vga2.toml`
@@ -1439,7 +1441,8 @@ went from 0.82 to 0.90. VGA2's 1.4 um unit keeps the ratio of the 1.2 um unit (0
   counts, fingers and the row order are unchanged.
 - `xschem/vga1.sch`: Mc W = 120, nf = 20; Md, Mg0_0, Mg1_0 and Mg1_1 W = 12, nf = 2.
 - `xschem/vga2.sch`: Mc W = 2.8, nf = 2; Md W = 30.8, nf = 22; every switch unit W = 1.4.
-- `spice/lm.spice`: LM1 = 0.4 nH, LM2 = 0.375 nH.
+- `spice/lm.spice`: LM1 = 0.4 nH, LM2 = 0.375 nH on the end-fed cores, since chosen again on the
+  cores fed at their centre (0.6 nH and 0.4 nH).
 
 `signoff run signoff/vga1.toml` and `signoff run signoff/vga2.toml` end in SIGNOFF PASS, DRC and LVS
 included, and both of VGA2's planted faults are caught. The cores measure 4515 um^2 (VGA1) and
@@ -1492,7 +1495,8 @@ same corners. Every row holds, and the stretch is met at all five. Further runs 
   current table (VGA1's vss bar at 3.60 mA against 3.55 mA, VGA2's A bus at 3.32 mA against
   3.30 mA), so the target fails until that table is raised.
 
-Not run with the change: the start-up, loop, tran, tran_codes, linearity and model benches, noise
+The items below were open on the end-fed cores and were then done on the final cores (next
+section). Not run with the change: the start-up, loop, tran, tran_codes, linearity and model benches, noise
 and stability at the crossed corners, mismatch away from tt, and the faults check of
 `signoff/aquastep.toml`. The coil fault's patch still carries the old coil values and no longer
 applies. With both coils at ten times the new values the uncompensated bench reads 15.6 to 23.1 deg
