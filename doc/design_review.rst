@@ -17,6 +17,12 @@ script, the extracted netlists, the model, its fit and its bench, and by running
 IP at 60 crossed points and a code-blind copy of the model (L1 to L4, M1 to M5, G1). A review of the
 plan that answered it added P2. Those cases are in the third table.
 
+The fit for silicon was reviewed by reading the layout script, both drawn cores, the model, its fit,
+its bench and the shipped cards, and by running the CI script, the extracted cores at 60 crossed
+points and in mismatch, the shipped cards in plain decks and the kit's stress model on the drawn
+mirrors (V1 to V6). A review of the plan that answered it added X4 and X5. Those cases are in the
+fourth table, with the runs that answer them on the final cores.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 10 30 27
@@ -32,8 +38,8 @@ plan that answered it added P2. Those cases are in the third table.
        phase spread all fail.
      - row fails
      - LM is a small series coil between S and A, chosen per stage at 2.44 GHz with the real
-       neighbours and the full coil model. The design values are LM1 = 1.4 nH and LM2 = 0.575 nH,
-       chosen on the repaired extracted cores over the five locked corners and 56 crossed points. The width law and the carry rule are
+       neighbours and the full coil model. The design values are LM1 = 0.6 nH and LM2 = 0.4 nH,
+       chosen on the final extracted cores over the five locked corners and 56 crossed points. The width law and the carry rule are
        judged on S21 at 2.44 GHz, not on DC fractions.
      - ``make lm-sweep`` (phase spread of each LM pair at all 61 corners); rows gain_step,
        phase_spread, function_codes
@@ -169,8 +175,8 @@ plan that answered it added P2. Those cases are in the third table.
      - hides a failure
      - lm1 and lm2 are set once, in ``spice/lm.spice``, which the level above and both stage benches
        include, and the model bench reads them from the same file. The uncompensated bench sets
-       them again after it. The LM values chosen on the extracted cores (LM1 1.4 nH, LM2 0.575 nH
-       on the cores repaired for L1 to L3) reached every row through that one file.
+       them again after it. The LM values chosen on the extracted cores (LM1 0.6 nH, LM2 0.4 nH
+       on the final cores) reached every row through that one file.
      - rows phase_spread and stage_phase_spread (both move with ``spice/lm.spice``); faults
        coil_x10_ip and coil_x10_model, which patch that file
    * - R13
@@ -189,8 +195,9 @@ plan that answered it added P2. Those cases are in the third table.
        off-core coil are in neither the extraction nor an estimate, and the LM sweep tunes to the
        wrong capacitance.
      - margin
-     - ``spice/wires.spice`` gives each A and S wire 2.5 fF, 30 um of 2 um metal3 from the
-       floorplan, in the level above and in both stage benches. The LM sweep ran on the extracted
+     - ``spice/wires.spice`` gives each A and S wire 2.85 fF, Magic's extraction of 30 um of 2 um
+       metal4 over field, the floorplan's wire from the core's A and S ports to the coil, in the
+       level above and in both stage benches. The LM sweep ran on the extracted
        cores with these loads in place.
      - ``make lm-sweep``; rows phase_spread and stage_phase_spread
    * - F1
@@ -274,13 +281,13 @@ plan that answered it added P2. Those cases are in the third table.
      - Units of different bits sat in strips of different length, and the extraction passes no sa or
        sb, so the kit's stress model is off: VGA1's switches would lose more gm than its Mc units.
      - margin
-     - Every unit is a two-finger strip that shares its source, with drains outside: VGA2's 1.2 um
-       units pair with a unit of the same gate and source, and each 6 um VGA1 unit is drawn as two
-       3 um fingers. Every finger then has a gate on its source side and a drain column facing
+     - Every unit is a two-finger strip that shares its source, with drains outside: VGA2's 1.4 um
+       units pair with a unit of the same gate and source, and each 12 um VGA1 unit is drawn as two
+       6 um fingers. Every finger then has a gate on its source side and a drain column facing
        another strip or an end dummy, and sa and sb are 0.29 and 0.73 um on all 80 unit fingers.
        The signed-off netlist still carries no sa or sb, because the kit's extraction passes none.
      - ``make stress``: sa and sb measured on the GDS and set by hand in a copy of each extracted
-       netlist, stage bench on both at tt (VGA1's steps move by 0.2% or less)
+       netlist, stage bench on both at tt (every step moves by 0.1% or less on the final cores)
    * - L4
      - The signed-off view is capacitance only, and an RC extraction of VGA1 lost 0.8 dB and raised
        its spread from 0.66 to 0.98 degrees with no cause found.
@@ -355,3 +362,83 @@ plan that answered it added P2. Those cases are in the third table.
      - The gain error is held to 0.5 dB at 2.44 GHz and 1.5 dB over the band. The phase-error row
        stays at 1.5 degrees.
      - rows model_gain_error, model_gain_error_band and model_phase_error
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Three shipped cards fitted the LNA gate's shunt conductance negative, so the model's S11
+       exceeded 1 below 0.42 GHz and a transient with 50 ohm ports grew to 71 V within 400 ns.
+     - wrong result
+     - Every conductance and capacitance of the fit is bounded at zero or above in the solve itself,
+       and each node whose conductance may sit at zero has 1 nS to VSS. The model bench prints the
+       largest \|S11\| or \|S22\| over 0.1 to 10 GHz at every code.
+     - row model_reflection (at most 0 dB, every corner); ``tests/test_model_transient.py`` runs each
+       committed card 500 ns with 50 ohm ports and a 1 mV tone, and finds the growth of an active
+       card kept in ``tests/cases/``
+   * - V2
+     - The gain-error rows were wider than VGA1's whole range, so a model with G0 and G1 exchanged,
+       or with VGA1 frozen, passed every model row.
+     - hides a failure
+     - The model bench prints the largest error of any of the 31 steps at 2.44 GHz and the model's
+       own smallest step, held to 0.1 dB and 0.01 dB. A planted fault exchanges G0 and G1 inside
+       the model.
+     - rows model_step_error and model_step_min; fault model_g0_g1_exchanged, named on both
+   * - V3
+     - The staleness test passed a card whose values each moved by 0.95%, which failed
+       model_gain_error at 0.67 dB.
+     - hides a failure
+     - The test compares each committed card's S21 at every code with the release run's fresh card
+       over the band, within 0.05 dB and 0.2 degrees.
+     - ``tests/release_model_cards.py`` (``make model-cards-check``, run by ``make test`` after the
+       release run); a card with fifteen values moved by 0.95% in ``tests/test_model_cards.py``
+   * - V4
+     - Each VGA transconductor's replica was a lone finger, so with the drawn sa and sb the kit's
+       stress model ran the transconductor 43 to 45% above its mirror ratio and pushed VGA1's A bus
+       past the kit's current limit.
+     - silicon
+     - The replica is a finger at the centre of the transconductor's own row of 25 fingers, with a
+       dummy at each end and a tap strip beyond each. ``make stress`` sets the drawn sa and sb on
+       every transistor of both cores, and the layout's current table takes the larger of the two
+       views' currents. With stress the transconductor runs 1.7 to 2.8% below the signed-off view.
+     - ``make stress`` and its mirror benches at the five locked corners; ``make current-density``
+       (every conductor within the kit's limits), recorded in the design notes
+   * - V5
+     - A and S were fed from one end of the row, and the compensation was tuned on a view that
+       silicon would not reproduce: VGA2's spread read 0.97 degrees capacitance-only and 1.57 in the
+       RC view.
+     - margin
+     - A and S are fed at the row's centre on metal4 straps, over the transconductor. The bus
+       resistance was not the cause: the remaining difference lies in the diffusion contacts
+       (185 ohm a licon in the kit's Magic technology), which the capacitance-only view leaves out.
+       VGA1 meets the 0.3 degree target (0.16 degrees), VGA2 misses it (1.03 degrees at ff_cold,
+       0.27 with the contacts shorted) after three recorded drawings. No coil pair holds both views
+       within 3 degrees, so the coils are chosen on the signed-off view, and both misses are listed
+       in ``signoff/pending``.
+     - ``make rc`` (each code's phase in both views at the five locked corners), ``make rc-ip``,
+       ``make lm-sweep``; ``tests/test_compare_stage.py``
+   * - V6
+     - VGA1's row was not common-centroid for Md and G0.
+     - margin
+     - Md is split into two 6 um fingers, each paired with half of an Mc unit either side of the
+       row's centre. G0 stays one whole strip beside the centre, 0.725 um from the centroid; its
+       step moves by about 1.2e-5 dB for each mV per 100 um of threshold gradient.
+     - LVS of VGA1 (``signoff run signoff/vga1.toml``); the gradient estimate in the design notes
+   * - X4
+     - Agreement of the two views judged on the spread at tt passed cores whose nulls lay on
+       opposite sides at other corners.
+     - hides a failure
+     - Each code's phase against the reference code is compared between the views at every
+       frequency of the band and at every locked corner.
+     - ``tools/compare_stage.py`` in ``make rc`` and ``make rc-ip``; ``tests/test_compare_stage.py``
+   * - X5
+     - Half of G0 would be a lone finger with another diffusion context.
+     - wrong
+     - G0 stays whole beside the centre (V6); every unit finger keeps sa 0.29 um and sb 0.73 um.
+     - ``make stress`` (sa and sb measured on the GDS for every finger)

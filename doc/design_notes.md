@@ -1508,3 +1508,141 @@ The margin to the stretch is small, 0.06 deg at ss_rclow_hot_1v9 and ff_rchigh_c
 unit wider than 1.4 um would buy more phase but loses the pin-skew row first, so the next step on
 this cause is a pin tolerance that allows a lower current density in VGA2, or a bias that holds
 the units' conductance without raising the IP's current at ff_rclow_hot_1v9.
+
+## Final cores and coils
+
+The final cores are the drawing of "Cores fed at their centre" with the units of the third
+compensation attempt: 12 um VGA1 units drawn as two 6 um fingers and 1.4 um VGA2 units. VGA1's core
+grew to 85.89 by 55.10 um and VGA2's to 112.15 by 51.54 um. The stage benches' copies of the
+neighbouring stage were given the same widths, and the layout's DC current table was raised to the
+worst currents of `make current-density` on these cores. The runs below were made on 2026-12-20 on
+the circuits of commit 1fa028e, which the release run of commit a9597c0 carries unchanged.
+
+### LM sweep on the final cores (`make lm-sweep`)
+`make lm-sweep JOBS=6` ran the uncompensated bench with LM1 and LM2 set over the 61 corners, on a
+coarse grid of LM1 at 0.2, 0.4 and 0.8 nH and LM2 from 0.2 to 0.6 nH. The fine pass was then run again
+with the fine grid of commit 1fa028e, which steps LM1 by 0.2 nH either side of the coarse grid's
+best pair as well as LM2 in 25 pH steps, because LM1 now trades the two ends of the null by a few
+hundredths of a degree. The RC view of the IP (`benches/aquastep_rc.toml`, the uncompensated bench
+with both cores extracted with wire resistance) ran at the five locked corners for the pairs near
+the best.
+
+| LM1 (nH) | LM2 (nH) | Worst of 61, capacitance only (deg) | Where | Worst of the locked corners, RC view (deg) |
+|---|---|---|---|---|
+| 0.4 | 0.375 | 3.180 | ss_rclow_hot_1v9 | |
+| 0.4 | 0.4 | 3.083 | ss_rclow_hot_1v9 | 3.43 at ss_lowrc_hot |
+| 0.4 | 0.425 | 3.169 | ff_rchigh_cold_1v9 | 3.34 at ss_lowrc_hot |
+| 0.4 | 0.45 | 3.330 | ff_rchigh_cold_1v9 | 3.25 at ss_lowrc_hot |
+| 0.4 | 0.5 | 3.652 | ff_rchigh_cold_1v9 | 3.07 at ss_lowrc_hot |
+| 0.6 | 0.375 | 3.144 | ss_rclow_hot_1v9 | |
+| 0.6 | 0.4 | 3.068 | ff_rchigh_cold_1v9 | 3.40 at ss_lowrc_hot |
+| 0.6 | 0.425 | 3.229 | ff_rchigh_cold_1v9 | 3.31 at ss_lowrc_hot |
+| 0.6 | 0.5 | 3.712 | ff_rchigh_cold_1v9 | 3.04 at ss_lowrc_hot |
+| 0.8 | 0.4 | 3.127 | ff_rchigh_cold_1v9 | |
+
+No pair holds both views within 3 deg. The RC view wants a larger LM2 at ss_lowrc_hot, because the
+diffusion contacts that only it holds degenerate every unit and lower its conductance, and LM2 above
+0.5 nH puts the capacitance-only view at 3.65 deg or more at ff_rchigh_cold_1v9. We chose LM1 =
+0.6 nH and LM2 = 0.4 nH, the smallest worst case of the signed-off view, and list both misses in
+`signoff/pending`. A pair chosen for the smaller of the two views' worst cases would sit near LM2 =
+0.44 nH with about 3.3 deg in both, which trades 0.2 deg of the signed-off view for 0.1 deg of the RC
+view. On the centre-fed cores the worst case is 0.13 deg above the 2.94 deg that the same units gave
+on the end-fed ones, where the coils balanced at LM1 = 0.4 nH and LM2 = 0.375 nH.
+
+The uncompensated bench (both coils at 1 pH) at the five locked corners
+(`signoff sim signoff/aquastep.toml uncomp`) reads 2.66, 2.22, 1.69, 4.13 and 4.54 deg at tt, ss_hot,
+ss_cold, ff_cold and ss_lowrc_hot, against 1.68, 2.18, 2.20, 1.51 and 2.93 deg with the coils. The
+coils cost 0.5 deg at ss_cold, which is far from the worst case.
+
+### Crossed corners (`make cross-corners`)
+Every row of the specification holds at all 61 corners (the datasheet lists each corner). The worst
+of each row:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| gain_max | at least 10 dB | 13.19 dB | fs_rchigh_hot_1v7 |
+| gain_range | at least 12 dB | 17.99 dB | ss_rchigh_cold_1v9 |
+| gain_step | at least 0.01 dB | 0.088 dB | ss_rchigh_cold_1v9 |
+| gain_step_pin_skew | at least 0.01 dB | 0.041 dB | fs_rchigh_cold_1v7 |
+| phase_spread | at most 6 deg | 3.07 deg | ff_rchigh_cold_1v9 |
+| s11 | at most -10 dB | -15.2 dB | ff_cold |
+| s22 | at most -10 dB | -14.3 dB | ss_hot |
+
+The 3 deg target is missed at two points, ff_rchigh_cold_1v9 (3.07 deg) and ss_rclow_hot_1v9
+(3.05 deg), and met at every locked corner (2.93 deg at ss_lowrc_hot). The pin-skew step is the row
+nearest its limit, as the attempts on the unit width predicted.
+
+### Each block alone at the crossed corners (`make cross-blocks`)
+`make cross-blocks JOBS=5` ran the shortest bench of each block at the same 61 corners: the
+reference's start-up after both ramps in the IP, and each core's stage bench between its copied
+neighbours (`benches/cross_corners_stage.toml`).
+
+| Block | Bench | Over the 61 corners |
+|---|---|---|
+| IP | sp | every row holds (table above) |
+| reference | startup, 1 us and 100 us ramps | all 122 runs print; settle_us at most 0.0021 us (ss_cold, 1 us ramp); reference at 0.945 to 1.129 of its equation |
+| VGA1 | stage | 60 corners print: spread 0.07 to 0.51 deg, smallest step 0.089 dB |
+| VGA2 | stage | spread 0.44 to 2.87 deg, smallest step 0.597 dB |
+
+No block stops working at any corner. VGA1's stage bench prints no figure at ff_rclow_hot_1v9, because
+its supply current there (14.85 mA) lies above the top of the bench's 4.90 to 14.70 mA guard window,
+which is 1.5 times the stage bench's share of the current budget. The IP's own sp bench holds every
+row at that corner with 19.5 mA against its 19.95 mA window top. The guard windows are left as they
+are, and the point is listed in `signoff/pending`.
+
+### RC views at the chosen coils (`make rc`, `make rc-ip`)
+Each code's phase against the reference code, RC view less capacitance-only view, largest magnitude
+over the band, always at code 0 (deg):
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| VGA1 stage | 0.112 | 0.126 | 0.121 | 0.135 | 0.159 |
+| VGA1 stage, contacts shorted | 0.031 | 0.050 | 0.044 | 0.050 | 0.080 |
+| VGA2 stage | 0.684 | 0.555 | 0.554 | 1.025 | 0.856 |
+| VGA2 stage, contacts shorted | 0.183 | 0.245 | 0.188 | 0.242 | 0.273 |
+| IP (sp, 32 codes) | 0.709 | 0.813 | 0.817 | 0.377 | 0.530 |
+
+VGA1 meets the 0.3 deg target and VGA2 misses it, as on the first centre-fed drawing, although the
+1.4 um units brought VGA2's worst from 1.39 to 1.03 deg. With every transistor's source and drain
+contacts shorted VGA2 reads 0.27 deg, so the rest is the 185 ohm that the kit's Magic technology
+gives each licon on diffusion. A unit's conductance per um of width and its contacts per um of
+width are both fixed by its current density and the licon pitch, so a wider or narrower unit at the
+same density does not change the ratio, and the contacts move the null by a fixed share. The
+kit's device model already holds some source and drain resistance (rdsw), so the RC view may count
+part of the contacts twice; that is not settled here.
+
+The IP in the RC view reads a spread of 1.54, 2.00, 1.90, 1.79 and 3.40 deg, and a gain at code 31 of
+18.11, 12.49, 11.80, 25.58 and 19.73 dB, at tt, ss_hot, ss_cold, ff_cold and ss_lowrc_hot (1.68,
+2.18, 2.20, 1.51 and 2.93 deg, and 19.90, 13.91, 13.23, 27.86 and 21.42 dB, on the signed-off
+view). Every row of the specification that the sp bench judges would also hold on the RC view; the
+3 deg target is missed there at ss_lowrc_hot.
+
+### Stress run (`make stress`)
+Every unit finger measures sa 0.29 um and sb 0.73 um on the GDS, the transconductor's fingers 0.79
+to 5.11 um and 7.03 to 11.35 um, and the replica 6.07 um to both ends. The mirror benches read the
+transconductor's DC current with and without the drawn sa and sb:
+
+| Transconductor (mA), signed-off to stressed | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| VGA1 | 2.772 to 2.715 | 2.510 to 2.459 | 1.806 to 1.756 | 3.490 to 3.411 | 3.379 to 3.320 |
+| VGA2 | 2.655 to 2.602 | 2.429 to 2.382 | 1.735 to 1.688 | 3.263 to 3.193 | 3.267 to 3.211 |
+
+The stressed current lies 1.7 to 2.8% below the signed-off one in both cores, so the replica in the
+transconductor's row holds the mirror ratio. At tt the stage benches move by -0.10 dB of gain in
+both cores, by 0.1% or less in every step, and by -0.0004 deg (VGA1) and +0.031 deg (VGA2) of
+spread; each code's phase moves by at most 0.049 deg.
+
+### Current density (`make current-density`)
+Every conductor is within the kit's limits and no table current lies below the simulated worst. The
+signed-off view sets every worst. The most loaded conductors carry 2.33 mA/um against 2.8 mA/um
+(the vss bars of both cores, VGA1's out bus and VGA2's vdump bus, all at ss_lowrc_hot), and the most
+loaded via1 cut 0.158 mA against 0.29 mA (a VGA1 dump riser at ff_cold, code 0).
+
+### Linearity (`make linearity`, tt)
+On the final cores, with the bench of "Linearity" above:
+
+| Code | Supply (mA) | Gain (dB) | Input P1dB (dBm) | Output P1dB (dBm) | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|---|---|---|---|
+| 0 | 13.22 | 2.467 | -32.34 | -30.87 | -30.98 | -60.59 |
+| 15 | 13.32 | 17.061 | -32.83 | -16.76 | -30.07 | -59.77 |
+| 31 | 13.37 | 20.804 | -33.43 | -13.63 | -29.74 | -60.24 |
