@@ -15,9 +15,9 @@ sys.path[:0] = [str(ROOT / "meas"), str(ROOT / "model")]
 
 from batch import IP_AT_CODE31, OPERATING_POINT, simulate  # noqa: E402
 from common import Table, covers, print_figures, read_supply, read_two_ports, spice_number, supply_problem  # noqa: E402
-from fit import (BRANCHES, COIL_END_F_PER_H, COIL_Q, F0_HZ, VGA1_UNITS, VGA2_UNITS,  # noqa: E402
+from fit import (BRANCHES, COIL_END_F_PER_H, COIL_Q, F0_HZ, RUNS, VGA1_UNITS, VGA2_UNITS,  # noqa: E402
                  least_squares, branch_fit, coil_admittance, fit_buffer, fit_input, fit_stage, input_admittance,
-                 leg_fit, shunt_fit)
+                 leg_fit, shunt_fit, stage_response)
 from sp import figures  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "aquastep.osdi"
@@ -140,25 +140,37 @@ STAGE_DECK = """* {name} fit: its stage deck with ammeters, at codes {codes}
 .end
 """
 
-# Operating point of a copied stage: its transconductor, and its cascode Mc for one unit finger
+# Operating point of a copied stage: its transconductor, and its cascode Mc for one unit finger. Mc's
+# source capacitance is taken without its junction, which an off switch unit has too, so that it
+# compares with what an on switch unit adds at S.
 COPY_OP = """let gm_transconductor = @m.{transconductor}[gm]
 let g_cascode = @m.{cascode}[gm] + @m.{cascode}[gmbs] + @m.{cascode}[gds]
-let c_cascode = @m.{cascode}[css] + @m.{cascode}[capbs]
+let c_cascode = @m.{cascode}[css]
 let gds_cascode = @m.{cascode}[gds]
 wrdata copy.dat gm_transconductor g_cascode c_cascode gds_cascode"""
 
-# Each code is run from port 1, then from a current into the core's output net alone, which
-# separates the core's own output admittance from its output current.
+# Each code is run from port 1, then from a current into the core's output net, node A and node S
+# alone, one at a time. The four runs give each node's current on every node voltage apart, which
+# separates the transconductor from node A's own admittance and the output's pull on A and S.
 CODE_RUN = """{alters}
 alter @vsrc1[acmag] = 1
-alter @iout[acmag] = 0
 ac {band}
 wrdata {name}_{code}.dat {vectors}
 alter @vsrc1[acmag] = 0
 alter @iout[acmag] = 1
 ac {band}
 wrdata {name}_{code}_output.dat {vectors}
+alter @iout[acmag] = 0
+alter @ia[acmag] = 1
+ac {band}
+wrdata {name}_{code}_at_a.dat {vectors}
+alter @ia[acmag] = 0
+alter @is[acmag] = 1
+ac {band}
+wrdata {name}_{code}_at_s.dat {vectors}
+alter @is[acmag] = 0
 """
+INJECTIONS = (("Iout", "o"), ("Ia", "a"), ("Is", "s"))
 
 ENDS_DECK = """* Whole IP at code 31, probed through the LNA and the buffer, then driven from RFOUT
 .include {header}
@@ -253,7 +265,8 @@ def stage_deck(name, stage, header, netlist, vdd):
     return STAGE_DECK.format(name=name.upper(), codes=", ".join(map(str, stage["codes"])), header=header,
                              netlist=netlist, circuit=circuit, runs=runs, operating_point=OPERATING_POINT,
                              copy=COPY_OP.format(**stage["copy"]),
-                             ports=PORTS.format(one="p1", two="p2") + f"Iout 0 {stage['nodes']['o']} dc 0 ac 0\n",
+                             ports=PORTS.format(one="p1", two="p2") + "".join(
+                                 f"{source} 0 {stage['nodes'][node]} dc 0 ac 0\n" for source, node in INJECTIONS),
                              vdd=vdd)
 
 
@@ -272,7 +285,7 @@ def stage_nodes(folder, name, stage):
     nodes = {}
     for code in stage["codes"]:
         nodes[code] = {}
-        for run in ("", "_output"):
+        for run in RUNS:
             table = Table(folder / f"{name}_{code}{run}.dat")
             frequency = table.real("frequency")
             for key, net in stage["nodes"].items():
@@ -349,8 +362,11 @@ def fit_model(folder, lm, wires, coils):
     centre = 2 * math.pi * F0_HZ
     for index, name in (("1", "vga1"), ("2", "vga2")):
         fit, units = fits[name], STAGES[name]["units"]
-        for key in ("cgd", "ca", "beta", "kappa", "rho", "cc", "cg", "gg", "g_out", "c_out", "g_out_unit", "c_out_unit"):
+        for key in ("gamma", "cgd", "ca", "beta", "rho", "cc", "cg", "gg", "g_out", "c_out", "g_out_unit", "c_out_unit"):
             values[key + index] = getattr(fit, key)
+        for key, attribute in (("gctop", "g_cascode"), ("betac", "beta_cascode"), ("gdtop", "g_dump"),
+                               ("betad", "beta_dump"), ("rhoc", "rho_cascode"), ("cao", "c_ao"), ("cso", "c_so")):
+            values[key + index] = getattr(fit, attribute)
         values["gtop" + index] = fit.g_top
         values["ntop" + index] = fit.n_top
         values["cs0_" + index] = fit.cs0
@@ -360,15 +376,18 @@ def fit_model(folder, lm, wires, coils):
         for label, code in (("code0", 0), ("code31", 2 ** len(units.weights) - 1)):
             admittance = input_admittance(fit, units, code, lm["lm" + index], wires["cw_a" + index], wires["cw_s" + index], centre)
             shown[f"{name}_gate_{label}_ff"] = admittance.imag / centre * 1e15
-        switches = sum(units.weights)
         shown[f"{name}_gm_ms"] = abs(fit.gm) * 1e3
         shown[f"{name}_unit_g_ms"] = fit.g_top / fit.n_top * 1e3
-        shown[f"{name}_unit_c_ff"] = (fit.cs_unit + fit.cs0 / switches) * 1e15
+        shown[f"{name}_cascode_g_ms"] = fit.g_cascode / units.cascode * 1e3
+        shown[f"{name}_unit_c_ff"] = fit.cs_unit * 1e15
         shown[f"{name}_share_cascode"] = abs(fit.eta_cascode)
         shown[f"{name}_share_switch"] = abs(fit.eta_switch)
         shown[f"{name}_share_dump"] = abs(fit.eta_dump)
         shown[f"{name}_rho"] = fit.rho
-        shown[f"{name}_kappa"] = fit.kappa
+        shown[f"{name}_rho_cascode"] = fit.rho_cascode
+        shown[f"{name}_stage_gain_error_db"], shown[f"{name}_stage_phase_error_deg"] = stage_agreement(
+            frequency, data[name], STAGES[name]["codes"], fit, units, lm["lm" + index], wires["cw_a" + index],
+            wires["cw_s" + index])
     shown["lna_gm_ms"] = abs(lna.gm) * 1e3
     shown["lna_share"] = abs(lna.trans / lna.gm)
     shown["buffer_gm_ms"] = abs(buffer.gm) * 1e3
@@ -464,6 +483,22 @@ def agreement(model, transistors, codes=CODES, reference=REFERENCE):
     }
 
 
+def stage_agreement(frequency, nodes, codes, fit, units, lm, cw_a, cw_s):
+    """Fitted stage against its deck: the largest gain and phase difference of any code's output
+    current over the band, each against the highest code, with the deck's gate and output voltages."""
+    codes = list(codes)
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    ratio = {}
+    for code in codes:
+        v = nodes[code]
+        if not np.all(np.isfinite(v["i"])) or np.any(v["i"] == 0):
+            raise ValueError(f"code {code}: the deck's output current is zero or not finite")
+        ratio[code] = stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"])[2] / v["i"]
+    top = max(codes, key=units.switched)
+    relative = np.array([ratio[code] / ratio[top] for code in codes])
+    return np.abs(20 * np.log10(np.abs(relative))).max(), np.abs(np.angle(relative, deg=True)).max()
+
+
 def reflection_max_db(networks, low=0.1e9, high=10e9):
     """Largest |S11| or |S22| of any two-port at any frequency, in dB."""
     if not networks:
@@ -508,7 +543,7 @@ def main():
         stage_folder = folder / name
         stage_folder.mkdir(exist_ok=True)
         (stage_folder / "fit.sp").write_text(stage_deck(name, stage, header, netlist, vdd))
-        outputs = [f"{name}_{code}{run}.dat" for code in stage["codes"] for run in ("", "_output")]
+        outputs = [f"{name}_{code}{run}.dat" for code in stage["codes"] for run in RUNS]
         simulate(stage_folder, "fit.sp", ["supply.dat", "copy.dat"] + outputs)
         problem = supply_problem(read_supply(stage_folder), stage["idd_ma"] * 1e-3)
         if problem:

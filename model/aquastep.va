@@ -49,15 +49,22 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
     // VGA1
     parameter integer cascode1 = 10;
     parameter integer dump1 = 1;
-    parameter real gm1_re = 0.025;      // transconductor
+    parameter real gm1_re = 0.025;      // transconductor at the highest code
     parameter real gm1_im = 0.0;
+    parameter real gamma1 = 0.0;        // it goes as (units conducting) ** gamma1
     parameter real cgd1 = 0.0;
     parameter real ca1 = 0.0;
-    parameter real gtop1 = 0.02;        // every conducting unit together, at the highest code
+    parameter real gtop1 = 0.02;        // every conducting unit together at the highest code, by the switch units' law
     parameter real ntop1 = 14;
     parameter real beta1 = 0.5;
-    parameter real kappa1 = 1.0;        // conductance of an Mc or Md unit over a switch unit's
-    parameter real rho1 = 0.0;          // a conducting unit's pull from the output, per its own conductance
+    parameter real gctop1 = 0.0143;     // Mc at the highest code, as (n / ntop) ** betac1
+    parameter real betac1 = -0.5;
+    parameter real gdtop1 = 0.00143;    // Md with the rest of node A's load, as (n / ntop) ** betad1
+    parameter real betad1 = -0.5;
+    parameter real rho1 = 0.0;          // an on switch unit's pull from the output, per its own conductance
+    parameter real rhoc1 = 0.0;         // the same for Mc
+    parameter real cao1 = 0.0;          // node A to the output
+    parameter real cso1 = 0.0;          // node S to the output
     parameter real cs0_1 = 0.0;
     parameter real csunit1 = 0.0;
     parameter real cc1 = 1e-12;         // coupling from the first tank
@@ -81,13 +88,20 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
     parameter integer dump2 = 22;
     parameter real gm2_re = 0.025;
     parameter real gm2_im = 0.0;
+    parameter real gamma2 = 0.0;
     parameter real cgd2 = 0.0;
     parameter real ca2 = 0.0;
     parameter real gtop2 = 0.02;
     parameter real ntop2 = 52;
     parameter real beta2 = 0.5;
-    parameter real kappa2 = 1.0;
+    parameter real gctop2 = 0.00077;
+    parameter real betac2 = -0.5;
+    parameter real gdtop2 = 0.00846;
+    parameter real betad2 = -0.5;
     parameter real rho2 = 0.0;
+    parameter real rhoc2 = 0.0;
+    parameter real cao2 = 0.0;
+    parameter real cso2 = 0.0;
     parameter real cs0_2 = 0.0;
     parameter real csunit2 = 0.0;
     parameter real cc2 = 1e-12;
@@ -147,7 +161,7 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
     parameter real g_leak = 1e-9;
 
     real w0, half, b0, b1, b2, b3, b4, ripple, vgs_lna;
-    real on1, on2, unit1, unit2, gc1, gd1, gon1, gc2, gd2, gon2;
+    real on1, on2, unit1, unit2, gc1, gd1, gon1, gc2, gd2, gon2, gm_scale1, gm_scale2;
 
     analog begin
         w0 = 2 * `M_PI * f0;
@@ -167,12 +181,16 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         on2 = 4 * b2 + 8 * b3 + 16 * b4;
         unit1 = gtop1 * pow((cascode1 + dump1 + on1) / ntop1, beta1) / (cascode1 + dump1 + on1);
         unit2 = gtop2 * pow((cascode2 + dump2 + on2) / ntop2, beta2) / (cascode2 + dump2 + on2);
-        gc1 = kappa1 * cascode1 * unit1;
-        gd1 = kappa1 * dump1 * unit1;
         gon1 = on1 * unit1;
-        gc2 = kappa2 * cascode2 * unit2;
-        gd2 = kappa2 * dump2 * unit2;
         gon2 = on2 * unit2;
+        // Mc, and Md with the rest of node A's load, each follow a law of their own, and node A's
+        // level moves the transconductor
+        gc1 = gctop1 * pow((cascode1 + dump1 + on1) / ntop1, betac1);
+        gd1 = gdtop1 * pow((cascode1 + dump1 + on1) / ntop1, betad1);
+        gc2 = gctop2 * pow((cascode2 + dump2 + on2) / ntop2, betac2);
+        gd2 = gdtop2 * pow((cascode2 + dump2 + on2) / ntop2, betad2);
+        gm_scale1 = pow((cascode1 + dump1 + on1) / ntop1, gamma1);
+        gm_scale2 = pow((cascode2 + dump2 + on2) / ntop2, gamma2);
 
         // SUPPLY CURRENT
         I(vdd, vss) <+ idd * tanh(V(vdd, vss) / 0.05);  // falls to zero with the supply below about 50 mV
@@ -207,10 +225,12 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         // VGA1: transconductor with its Miller capacitance, node A, LM1 to node S
         I(gate1, vss) <+ (gg1 + g_leak) * V(gate1, vss) + cg1 * ddt(V(gate1, vss));
         I(gate1, a1) <+ cgd1 * ddt(V(gate1, a1));
-        I(a1, vss) <+ gm1_re * V(gate1, vss) + gm1_im / w0 * ddt(V(gate1, vss)) + (gc1 + gd1) * V(a1, vss) + (ca1 + coil_end * lm1 + cw_a1) * ddt(V(a1, vss));
+        I(a1, vss) <+ gm_scale1 * (gm1_re * V(gate1, vss) + gm1_im / w0 * ddt(V(gate1, vss))) + (gc1 + gd1) * V(a1, vss) + (ca1 + coil_end * lm1 + cw_a1) * ddt(V(a1, vss));
         I(a1, s1) <+ V(i_lm1, vss);
         I(i_lm1, vss) <+ -V(a1, s1) + w0 * lm1 / coil_q * V(i_lm1, vss) + lm1 * ddt(V(i_lm1, vss));
-        I(a1, vss) <+ -rho1 * gc1 * V(t2, vss);
+        I(a1, vss) <+ -rhoc1 * gc1 * V(t2, vss);
+        I(a1, t2) <+ cao1 * ddt(V(a1, t2));
+        I(s1, t2) <+ cso1 * ddt(V(s1, t2));
         I(s1, vss) <+ gon1 * V(s1, vss) - rho1 * gon1 * V(t2, vss) + (cs0_1 + on1 * csunit1 + coil_end * lm1 + cw_s1) * ddt(V(s1, vss));
 
         // VGA1's output current into the second tank
@@ -229,10 +249,12 @@ module aquastep_model(rfin, rfout, g4, g3, g2, g1, g0, vdd, vss);
         // VGA2
         I(gate2, vss) <+ (gg2 + g_leak) * V(gate2, vss) + cg2 * ddt(V(gate2, vss));
         I(gate2, a2) <+ cgd2 * ddt(V(gate2, a2));
-        I(a2, vss) <+ gm2_re * V(gate2, vss) + gm2_im / w0 * ddt(V(gate2, vss)) + (gc2 + gd2) * V(a2, vss) + (ca2 + coil_end * lm2 + cw_a2) * ddt(V(a2, vss));
+        I(a2, vss) <+ gm_scale2 * (gm2_re * V(gate2, vss) + gm2_im / w0 * ddt(V(gate2, vss))) + (gc2 + gd2) * V(a2, vss) + (ca2 + coil_end * lm2 + cw_a2) * ddt(V(a2, vss));
         I(a2, s2) <+ V(i_lm2, vss);
         I(i_lm2, vss) <+ -V(a2, s2) + w0 * lm2 / coil_q * V(i_lm2, vss) + lm2 * ddt(V(i_lm2, vss));
-        I(a2, vss) <+ -rho2 * gc2 * V(t3, vss);
+        I(a2, vss) <+ -rhoc2 * gc2 * V(t3, vss);
+        I(a2, t3) <+ cao2 * ddt(V(a2, t3));
+        I(s2, t3) <+ cso2 * ddt(V(s2, t3));
         I(s2, vss) <+ gon2 * V(s2, vss) - rho2 * gon2 * V(t3, vss) + (cs0_2 + on2 * csunit2 + coil_end * lm2 + cw_s2) * ddt(V(s2, vss));
 
         I(t3, vss) <+ -etac2_re * gc2 * V(a2, vss) - etac2_im * gc2 / w0 * ddt(V(a2, vss));

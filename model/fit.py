@@ -49,14 +49,21 @@ VGA2_UNITS = Units(cascode=2, dump=22, weights=(4, 8, 16))
 
 @dataclass
 class StageFit:
-    gm: complex  # transconductor, at 2.44 GHz
+    gm: complex  # transconductor at the highest code, at 2.44 GHz
+    gamma: float  # the transconductor goes as (units conducting) ** gamma
     cgd: float  # transconductor gate to node A
     ca: float  # node A, without the coil's end and the wire
-    g_top: float  # conductance of every conducting unit together at the highest code
+    g_top: float  # conductance of every conducting switch-sized unit together at the highest code
     n_top: int  # units conducting at the highest code
-    beta: float  # that conductance goes as (units conducting) ** beta
-    kappa: float  # conductance of an Mc or Md unit over that of a switch unit
-    rho: float  # a conducting unit's pull from the output voltage, as a share of its own conductance
+    beta: float  # that conductance goes as (units conducting) ** beta; the switch units follow it
+    g_cascode: float  # Mc's conductance at the highest code
+    beta_cascode: float  # it goes as (units conducting) ** beta_cascode
+    g_dump: float  # Md's conductance with the rest of node A's load, at the highest code
+    beta_dump: float
+    rho: float  # an on switch unit's pull from the output voltage, as a share of its own conductance
+    rho_cascode: float  # the same for Mc
+    c_ao: float  # node A to the output
+    c_so: float  # node S to the output
     cs0: float  # node S with no switch on, without the coil's end and the wire
     cs_unit: float  # added at S by each switch unit that is on
     cc: float  # coupling capacitor from the tank ahead
@@ -70,11 +77,14 @@ class StageFit:
     c_out_unit: float
     eta_dump: complex = 1 + 0j  # share of Md's current that reaches the dump's supply branch
 
+    def transconductance(self, units, code):
+        return self.gm * (units.conducting(code) / self.n_top) ** self.gamma
+
     def conductances(self, units, code):
         """Mc, Md and the on switches, each group together."""
-        conducting = units.conducting(code)
-        unit = self.g_top * (conducting / self.n_top) ** self.beta / conducting
-        return self.kappa * units.cascode * unit, self.kappa * units.dump * unit, units.switched(code) * unit
+        share = units.conducting(code) / self.n_top
+        unit = self.g_top * share ** self.beta / units.conducting(code)
+        return self.g_cascode * share ** self.beta_cascode, self.g_dump * share ** self.beta_dump, units.switched(code) * unit
 
 
 # Every fitted conductance and capacitance is held at zero or above by the lower bounds below. A
@@ -137,17 +147,54 @@ def bounded_share(share):
     return share / abs(share) if abs(share) > 1 else share
 
 
-STAGE_KEYS = ("t", "g", "a", "s", "o", "i", "gate", "i_dump", "g_output", "a_output", "s_output", "o_output", "i_output")
+# Each code is run from port 1, then with a current of 1 A into the core's output net, node A and
+# node S alone, one at a time. Every key but t, gate and i_dump is read in every run (KEY_output,
+# KEY_at_a, KEY_at_s).
+RUNS = ("", "_output", "_at_a", "_at_s")
+INJECTED = {"": (0, 0), "_output": (0, 0), "_at_a": (1, 0), "_at_s": (0, 1)}
+STAGE_KEYS = ("t", "gate", "i_dump") + tuple(key + run for run in RUNS for key in ("g", "a", "s", "o", "i"))
 MIN_CODES = 3
+GATE, A, S, OUTPUT = range(4)
+
+
+def node_coefficients(frequency, nodes, code, lm, cw_a, cw_s):
+    """The current into the core at A, at S and at its output, each as its coefficients on the gate,
+    A, S and output voltages (rows in that order) at each frequency, from the four runs of one code.
+    LM1 and the wires are outside the core, so their currents are taken off at A and S."""
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    end = lm * COIL_END_F_PER_H
+    lm_y = coil_admittance(omega, lm)
+    v = nodes[code]
+    into = {"a": [], "s": [], "o": []}
+    for run in RUNS:
+        at_a, at_s = INJECTED[run]
+        branch = (v["a" + run] - v["s" + run]) * lm_y
+        into["a"].append(at_a - branch - 1j * omega * (end + cw_a) * v["a" + run])
+        into["s"].append(at_s + branch - 1j * omega * (end + cw_s) * v["s" + run])
+        into["o"].append(v["i" + run])
+    # one 4 x 4 system a frequency: rows are the runs, columns the node voltages
+    matrix = np.moveaxis(np.array([[v[key + run] for key in ("g", "a", "s", "o")] for run in RUNS]), 2, 0)
+    if np.any(np.linalg.cond(matrix) > 1e12):
+        raise ValueError(f"code {code}: the four runs do not separate the node voltages")
+    return {node: np.linalg.solve(matrix, np.array(currents).T[:, :, None])[:, :, 0].T for node, currents in into.items()}
+
+
+def power_law(counts, values, n_top, what):
+    """Value at n_top and exponent of values that go as counts ** exponent."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(values > 0):
+        raise ValueError(f"{what} is not positive at every code: {values}")
+    log_top, exponent = _line(np.log(np.asarray(counts, dtype=float) / n_top), np.log(values))
+    return math.exp(log_top.real), float(exponent.real)
 
 
 def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
     """Stage parameters from node voltages and core currents at three or more codes.
 
-    nodes[code] holds complex values over frequency for one drive that does not depend on the
-    stage's code: voltages at t (the tank ahead), g (the gate), a, s and o (the output), and the
-    currents into the core's input (gate), its output (i) and the dump's supply branch (i_dump);
-    and g, a, s, o and i again (KEY_output) for a current driven into the output net alone.
+    nodes[code] holds complex values over frequency in four runs that do not depend on the stage's
+    code (RUNS): voltages at g (the gate), a, s and o (the output), and the current into the core's
+    output (i); the run from port 1 also gives t (the tank ahead) and the currents into the core's
+    input (gate) and into the dump's supply branch (i_dump).
     """
     frequency = np.asarray(frequency, dtype=float)
     codes = list(codes)
@@ -170,23 +217,22 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
     if sum(count > 0 for count in switched.values()) < 2:
         raise ValueError("the fit needs two or more codes with switch units on")
     omega = 2 * math.pi * frequency
-    end = lm * COIL_END_F_PER_H
-    lm_y = coil_admittance(omega, lm)
+    ones = np.ones_like(omega)
+    coefficients = {code: node_coefficients(frequency, nodes, code, lm, cw_a, cw_s) for code in codes}
+    counts = [units.conducting(code) for code in codes]
+    on = [code for code in codes if switched[code]]
 
-    # Node S: the on units' conductance and every unit's capacitance, and their pull from the
-    # output voltage, which the run from the output net separates
-    admittance, reverse = {}, {}
-    for code in codes:
-        v = nodes[code]
-        into = [(v["a" + run] - v["s" + run]) * lm_y - 1j * omega * (end + cw_s) * v["s" + run] for run in ("", "_output")]
-        determinant = -v["s"] * v["o_output"] + v["o"] * v["s_output"]
-        admittance[code] = (-into[0] * v["o_output"] + v["o"] * into[1]) / determinant
-        reverse[code] = (v["s"] * into[1] - into[0] * v["s_output"]) / determinant
-    cs0, cs_unit = least_squares([np.ones(len(codes)), np.array([switched[code] for code in codes], dtype=float)],
-                                 np.array([np.mean(admittance[code].imag / omega) for code in codes]), lower=(0, 0))
-    unit = {code: np.mean(admittance[code].real) / switched[code] for code in codes if switched[code]}
-    on = sorted(unit)
-    rho = sum(np.mean(reverse[code].real) for code in on) / sum(np.mean(admittance[code].real) for code in on)
+    def over(node, row):
+        return np.concatenate([coefficients[code][node][row] for code in codes])
+
+    def mean_real(node, row, code):
+        return float(np.mean(coefficients[code][node][row].real))
+
+    def tiled(values):
+        return np.concatenate([value * ones for value in values])
+
+    every_frequency = np.tile(frequency, len(codes))
+    every_omega = np.tile(omega, len(codes))
 
     # Gate node: the core's input current at every code gives the gate-drain capacitance through
     # the change of node A's voltage, and the gate's own load
@@ -200,35 +246,58 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
         target.append(v["gate"])
     gg, cg, cgd = least_squares([np.concatenate(column) for column in columns], np.concatenate(target), lower=(0, 0, 0))
 
+    # Node S: the on units' conductance, and their pull from the output beside S's coupling to it.
     # The units share the transconductor's current, so their total conductance grows slower than
     # their count: a power law through every code with switch units on.
-    conducting = np.array([units.conducting(code) for code in on], dtype=float)
-    total = np.array([unit[code] for code in on]) * conducting
-    if not np.all(total > 0):
-        raise ValueError(f"unit conductance is not positive at every code: {total / conducting}")
-    n_top = int(conducting.max())
-    log_top, beta = _line(np.log(conducting / n_top), np.log(total))
-    g_top, beta = math.exp(log_top.real), float(beta.real)
+    n_top = max(counts)
+    g_top, beta = power_law([units.conducting(code) for code in on],
+                            [mean_real("s", S, code) / switched[code] * units.conducting(code) for code in on],
+                            n_top, "switch unit conductance")
+    switch = {code: switched[code] * g_top * (units.conducting(code) / n_top) ** beta / units.conducting(code)
+              for code in codes}
+    rho, c_so = least_squares([-tiled([switch[code] for code in codes]).astype(complex), -1j * every_omega],
+                              over("s", OUTPUT), lower=(None, 0))
+    cs0, cs_unit = least_squares([tiled([1] * len(codes)), tiled([switched[code] for code in codes])],
+                                 over("s", S).imag / every_omega - c_so, lower=(0, 0))
 
-    # Node A: the transconductor, with a phase of its own, beside the Mc and Md units, which follow
-    # the same law as the switch units. The transconductor's current and the units' conductance act
-    # alike at A, so the units are not fitted there.
-    names = ("gm_re", "gm_im", "ca")
-    columns = {name: [] for name in names}
-    target = []
-    for code in codes:
-        conducting = units.conducting(code)
-        law = g_top * (conducting / n_top) ** beta / conducting
-        for run in ("", "_output"):
-            v = {key: nodes[code][key + run] for key in ("g", "a", "s", "o")}
-            columns["gm_re"].append(v["g"])
-            columns["gm_im"].append(1j * omega / (2 * math.pi * F0_HZ) * v["g"])
-            columns["ca"].append(1j * omega * v["a"])
-            units_at_a = law * ((units.cascode + units.dump) * v["a"] - rho * units.cascode * v["o"])
-            branch = (v["a"] - v["s"]) * lm_y
-            target.append(-branch - 1j * omega * (end + cw_a) * v["a"] - 1j * omega * cgd * (v["a"] - v["g"]) - units_at_a)
-    solution = dict(zip(names, least_squares([np.concatenate(columns[name]) for name in names], np.concatenate(target),
-                                             lower=(None, None, 0))))
+    # Output of the switch units, with S's coupling to the output taken off
+    eta_switch = quadrature_fit(np.tile(frequency, len(on)), np.concatenate(
+        [-(coefficients[code]["o"][S] + 1j * omega * c_so) / switch[code] for code in on]))
+
+    # Node A cannot tell Mc's conductance from the rest of its load, so Mc is taken from its current
+    # at the output with the switch units' share, which is the same device into the same net. Md
+    # takes the rest of A's conductance, the transconductor's own output conductance with it. Each
+    # follows a power law of its own.
+    g_cascode, beta_cascode = power_law(counts, [-mean_real("o", A, code) / eta_switch.real for code in codes], n_top,
+                                        "Mc's conductance")
+    cascode = {code: g_cascode * (units.conducting(code) / n_top) ** beta_cascode for code in codes}
+    g_dump, beta_dump = power_law(counts, [mean_real("a", A, code) - cascode[code] for code in codes], n_top,
+                                  "node A's conductance besides Mc")
+    rho_cascode, c_ao = least_squares([-tiled([cascode[code] for code in codes]).astype(complex), -1j * every_omega],
+                                      over("a", OUTPUT), lower=(None, 0))
+    ca, = least_squares([tiled([1] * len(codes))], over("a", A).imag / every_omega - cgd - c_ao, lower=(0,))
+    share = quadrature_fit(every_frequency, np.concatenate(
+        [-(coefficients[code]["o"][A] + 1j * omega * c_ao) / cascode[code] for code in codes]))
+    eta_cascode = complex(eta_switch.real, share.imag)
+
+    # Node A's level rises as more units share the current, which moves the transconductor's gain
+    # a little with the code: a power law over every code as for the units.
+    transfer = {code: coefficients[code]["a"][GATE] + 1j * omega * cgd for code in codes}
+    _, gamma = power_law(counts, [np.mean(transfer[code].real) for code in codes], n_top, "transconductance")
+    gm = quadrature_fit(every_frequency, np.concatenate(
+        [transfer[code] / (units.conducting(code) / n_top) ** gamma for code in codes]))
+
+    # The core's own output admittance at each code, the coupling capacitors taken off
+    own = [coefficients[code]["o"][OUTPUT] - 1j * omega * (c_ao + c_so) for code in codes]
+    columns = [tiled([1] * len(codes)), tiled([switched[code] for code in codes])]
+    g_out, g_out_unit = least_squares(columns, np.concatenate([value.real for value in own]), lower=(0, 0))
+    c_out, c_out_unit = least_squares(columns, np.concatenate([value.imag / omega for value in own]), lower=(0, 0))
+
+    # A share above 1 is not kept: both shares are divided by the larger, so that their ratio, which
+    # sets the stage's steps, stays, and the transconductor makes up the common factor.
+    largest = max(abs(eta_cascode), abs(eta_switch))
+    if largest > 1:
+        eta_cascode, eta_switch, gm = eta_cascode / largest, eta_switch / largest, gm * largest
 
     # Coupling capacitor and bias resistor outside the core, which carry the core's input current
     columns = ([], [])
@@ -239,37 +308,19 @@ def fit_stage(frequency, nodes, codes, units, lm, cw_a, cw_s):
     cc, gb = least_squares([np.concatenate(column) for column in columns], np.concatenate([nodes[code]["gate"] for code in codes]),
                            lower=(0, 0))
 
-    fit = StageFit(gm=complex(solution["gm_re"], solution["gm_im"]), cgd=cgd, ca=solution["ca"], g_top=g_top,
-                   n_top=n_top, beta=beta, kappa=1.0, rho=float(rho), cs0=float(cs0), cs_unit=float(cs_unit),
-                   cc=cc, cg=cg, gg=gg + gb, eta_cascode=0j, eta_switch=0j, g_out=0.0, c_out=0.0, g_out_unit=0.0,
-                   c_out_unit=0.0)
-
-    # The Mc and Md units' conductance against the switch units' (kappa) sets how the stage's gain
-    # moves with its code, and node A cannot separate it from the transconductor. It is chosen by a
-    # golden-section search for the closest A, S and output current over every code, with the output
-    # shares, the output admittance and the transconductor fitted again at each step.
-    low, high = KAPPA_RANGE
-    ratio = (math.sqrt(5) - 1) / 2
-    inner = [high - ratio * (high - low), low + ratio * (high - low)]
-    error = [_close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, kappa) for kappa in inner]
-    while high - low > KAPPA_STEP:
-        if error[0] <= error[1]:
-            high, inner[1], error[1] = inner[1], inner[0], error[0]
-            inner[0] = high - ratio * (high - low)
-            error[0] = _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, inner[0])
-        else:
-            low, inner[0], error[0] = inner[0], inner[1], error[1]
-            inner[1] = low + ratio * (high - low)
-            error[1] = _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, inner[1])
-    _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, (low + high) / 2)
+    fit = StageFit(gm=gm, gamma=gamma, cgd=cgd, ca=ca, g_top=g_top, n_top=n_top, beta=beta, g_cascode=g_cascode,
+                   beta_cascode=beta_cascode, g_dump=g_dump, beta_dump=beta_dump, rho=float(rho),
+                   rho_cascode=float(rho_cascode), c_ao=float(c_ao), c_so=float(c_so), cs0=float(cs0),
+                   cs_unit=float(cs_unit), cc=cc, cg=cg, gg=gg + gb, eta_cascode=eta_cascode, eta_switch=eta_switch,
+                   g_out=g_out, c_out=c_out, g_out_unit=g_out_unit, c_out_unit=c_out_unit)
     _fit_dump(fit, frequency, nodes, codes, units)
     return fit
 
 
 def _fit_dump(fit, frequency, nodes, codes, units):
     """Md's share of its current at the dump's supply branch, from the current into that branch in
-    the run at port 1. Mc and Md share kappa, which carries part of the transconductor's current,
-    so Md delivers less than gd Va, as Mc's own share shows."""
+    the run at port 1. Md's conductance carries the rest of node A's load too, so Md delivers less
+    than gd Va."""
     scale = np.asarray(frequency, dtype=float) / F0_HZ
     drive = np.concatenate([fit.conductances(units, code)[1] * nodes[code]["a"] for code in codes])
     target = np.concatenate([nodes[code]["i_dump"] for code in codes])
@@ -277,116 +328,24 @@ def _fit_dump(fit, frequency, nodes, codes, units):
     fit.eta_dump = bounded_share(complex(share_re, share_im))
 
 
-KAPPA_RANGE = (0.5, 2.0)
-KAPPA_STEP = 1e-3
-GAUSS_NEWTON_STEPS = 3
-# 0.5 dB of gain against 1.5 degrees of phase, as relative errors
-PHASE_WEIGHT = (0.5 * math.log(10) / 20) / math.radians(1.5)
-# The ports see a stage through its output current; A and S reach them only through the Miller
-# term and the units' pull, so the output current weighs more in the transconductor's fit.
-NODE_WEIGHT = {"a": 1.0, "s": 1.0, "i": 3.0}
-
-
-def weighted(relative):
-    return relative.real + 1j * PHASE_WEIGHT * relative.imag
-
-
-def _close_stage(fit, frequency, nodes, codes, units, lm, cw_a, cw_s, kappa):
-    """Set kappa, then the output shares and admittance and the transconductor; return the
-    relative error of the stage's A, S and output current over every code."""
-    fit.kappa = kappa
-    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-
-    # Output: the share of each path's current that leaves the core, and the core's own output
-    # admittance at each code, from the run at port 1 and the run from the output net. Where a
-    # share comes out above 1, both are divided by the larger and the admittance is solved again
-    # with them. Their ratio sets the gain steps of the stage, so it is kept, and the
-    # transconductor makes up the common factor below.
-    shares, own = _output_shares(frequency, nodes, codes, units, fit, {})
-    found = {name: quadrature_fit(frequency, values) for name, values in shares.items()}
-    largest = max(abs(value) for value in found.values())
-    if largest > 1:
-        found = {name: value / largest for name, value in found.items()}
-        _, own = _output_shares(frequency, nodes, codes, units, fit, found)
-    fit.eta_cascode, fit.eta_switch = found["cascode"], found["switch"]
-    ones = np.ones_like(omega)
-    columns = [np.concatenate([ones for _ in codes]), np.concatenate([units.switched(code) * ones for code in codes])]
-    fit.g_out, fit.g_out_unit = least_squares(columns, np.concatenate([value.real for value in own]), lower=(0, 0))
-    fit.c_out, fit.c_out_unit = least_squares(columns, np.concatenate([value.imag / omega for value in own]), lower=(0, 0))
-
-    # Transconductor and node A's capacitance from the whole stage: node A alone leaves the
-    # transconductor a few dB low, because the units' conductance takes up part of its current
-    # there. The voltages at A and S and the output current at every code, from the measured gate
-    # and output voltages, are fitted in a few Gauss-Newton steps.
-    step = 1e-15
-    for _ in range(GAUSS_NEWTON_STEPS):
-        columns, target = [[], [], []], []
-        for code in codes:
-            v = nodes[code]
-            here = stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"])
-            moved = [stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"], gm=fit.gm + delta)
-                     for delta in (1e-3, 1e-3j)]
-            fit.ca += step
-            moved.append(stage_response(fit, units, code, lm, cw_a, cw_s, omega, v["g"], v["o"]))
-            fit.ca -= step
-            for index, key in enumerate(("a", "s", "i")):
-                for column, response in zip(columns, moved):
-                    column.append(NODE_WEIGHT[key] * (response[index] - here[index]) / v[key])
-                target.append(NODE_WEIGHT[key] * (v[key] - here[index]) / v[key])
-        # Relative to the measured values, the real part of an error is its gain and the imaginary
-        # part its phase, which is weighted up to the model rows' own balance.
-        columns = [weighted(np.concatenate(column)) for column in columns]
-        target = weighted(np.concatenate(target))
-        gm_re, gm_im, ca = least_squares(columns, target, lower=(None, None, -fit.ca / step))
-        fit.gm += 1e-3 * complex(gm_re, gm_im)
-        fit.ca += step * ca
-    residual = target - sum(value * column for value, column in zip((gm_re, gm_im, ca), columns))
-    return float(np.sum(np.abs(residual) ** 2))
-
-
-def stage_response(fit, units, code, lm, cw_a, cw_s, omega, gate, output, gm=None):
+def stage_response(fit, units, code, lm, cw_a, cw_s, omega, gate, output):
     """Voltages at A and S and the current into the core's output, for given gate and output voltages."""
-    gm = fit.gm if gm is None else gm
     gc, gd, gon = fit.conductances(units, code)
     on = units.switched(code)
     end = lm * COIL_END_F_PER_H
     lm_y = coil_admittance(omega, lm)
-    node_a = gc + gd + lm_y + 1j * omega * (fit.ca + fit.cgd + end + cw_a)
-    node_s = gon + lm_y + 1j * omega * (fit.cs0 + on * fit.cs_unit + end + cw_s)
-    drive_a = fit.rho * gc * output - at_centre(omega, gm) * gate + 1j * omega * fit.cgd * gate
-    drive_s = fit.rho * gon * output
+    node_a = gc + gd + lm_y + 1j * omega * (fit.ca + fit.cgd + fit.c_ao + end + cw_a)
+    node_s = gon + lm_y + 1j * omega * (fit.cs0 + on * fit.cs_unit + fit.c_so + end + cw_s)
+    gm = at_centre(omega, fit.transconductance(units, code))
+    drive_a = (fit.rho_cascode * gc + 1j * omega * fit.c_ao) * output - (gm - 1j * omega * fit.cgd) * gate
+    drive_s = (fit.rho * gon + 1j * omega * fit.c_so) * output
     determinant = node_a * node_s - lm_y * lm_y
     a = (drive_a * node_s + lm_y * drive_s) / determinant
     s = (node_a * drive_s + lm_y * drive_a) / determinant
     own = fit.g_out + on * fit.g_out_unit + 1j * omega * (fit.c_out + on * fit.c_out_unit)
     current = own * output - at_centre(omega, fit.eta_cascode) * gc * a - at_centre(omega, fit.eta_switch) * gon * s
+    current += 1j * omega * (fit.c_ao * (output - a) + fit.c_so * (output - s))
     return a, s, current
-
-
-def _output_shares(frequency, nodes, codes, units, fit, fixed):
-    """Per frequency: each path's share of its current at the output, and the core's own output
-    admittance at each code (rows: codes), with the shares in fixed held at their values."""
-    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-    free = [name for name in ("cascode", "switch") if name not in fixed]
-    shares = {name: [] for name in free}
-    own = np.empty((len(codes), len(frequency)), dtype=complex)
-    for k in range(len(frequency)):
-        rows, currents = [], []
-        for index, code in enumerate(codes):
-            v = nodes[code]
-            cascode, _, switched = fit.conductances(units, code)
-            for run in ("", "_output"):
-                drive = {"cascode": -cascode * v["a" + run][k], "switch": -switched * v["s" + run][k]}
-                row = [0j] * len(codes)
-                row[index] = v["o" + run][k]
-                rows.append(row + [drive[name] for name in free])
-                known = sum(at_centre(omega[k], fixed[name]) * drive[name] for name in fixed)
-                currents.append(v["i" + run][k] - known)
-        solution, *_ = np.linalg.lstsq(np.array(rows, dtype=complex), np.array(currents, dtype=complex), rcond=None)
-        own[:, k] = solution[:len(codes)]
-        for name, value in zip(free, solution[len(codes):]):
-            shares[name].append(value)
-    return shares, list(own)
 
 
 def quadrature_fit(frequency, values):
@@ -553,9 +512,9 @@ def input_admittance(fit, units, code, lm, cw_a, cw_s, omega):
     gc, gd, gon = fit.conductances(units, code)
     end = lm * COIL_END_F_PER_H
     lm_y = coil_admittance(omega, lm)
-    switch = gon + 1j * omega * (fit.cs0 + units.switched(code) * fit.cs_unit + end + cw_s)
-    node_a = gc + gd + 1j * omega * (fit.cgd + fit.ca + end + cw_a) + lm_y * switch / (lm_y + switch)
-    gain = -(at_centre(omega, fit.gm) - 1j * omega * fit.cgd) / node_a
+    switch = gon + 1j * omega * (fit.cs0 + units.switched(code) * fit.cs_unit + fit.c_so + end + cw_s)
+    node_a = gc + gd + 1j * omega * (fit.cgd + fit.ca + fit.c_ao + end + cw_a) + lm_y * switch / (lm_y + switch)
+    gain = -(at_centre(omega, fit.transconductance(units, code)) - 1j * omega * fit.cgd) / node_a
     return fit.gg + 1j * omega * fit.cg + 1j * omega * fit.cgd * (1 - gain)
 
 

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 from fit import (VGA2_UNITS, StageFit, at_centre, branch_fit, coil_admittance, fit_buffer, fit_input, fit_stage,
-                 least_squares, leg_fit, quadrature_fit, shunt_fit)  # noqa: E402
-from model_bench import agreement, reflection_max_db, wide_agreement  # noqa: E402
+                 least_squares, leg_fit, quadrature_fit, shunt_fit, stage_response)  # noqa: E402
+from model_bench import agreement, reflection_max_db, stage_agreement, wide_agreement  # noqa: E402
 
 FREQUENCY = np.linspace(2.40e9, 2.48e9, 9)
 OMEGA = 2 * math.pi * FREQUENCY
@@ -22,14 +22,17 @@ TANK_COIL_H = 3e-9
 GATE_BIAS = 5e-5  # outside the core, so the fit returns it added to the core's own
 
 CODES = (0, 1, 3, 7)
-KNOWN = StageFit(gm=complex(0.025, 0.002), cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6, kappa=1.1,
-                 rho=0.07, cs0=28e-15, cs_unit=0.25e-15, cc=1.25e-12, cg=180e-15, gg=1e-4,
-                 eta_cascode=complex(0.95, 0.02), eta_switch=complex(0.98, -0.03),
+KNOWN = StageFit(gm=complex(0.025, 0.002), gamma=0.04, cgd=45e-15, ca=60e-15, g_top=0.023, n_top=52, beta=0.6,
+                 g_cascode=1.1e-3, beta_cascode=-0.3, g_dump=11e-3, beta_dump=-0.25, rho=0.07, rho_cascode=0.09,
+                 c_ao=1.5e-15, c_so=4.5e-15, cs0=28e-15, cs_unit=0.25e-15, cc=1.25e-12, cg=180e-15, gg=1e-4,
+                 eta_cascode=complex(0.98, 0.02), eta_switch=complex(0.98, -0.03),
                  g_out=1e-4, c_out=25e-15, g_out_unit=2e-6, c_out_unit=0.1e-15, eta_dump=complex(0.9, 0.01))
 DUMP_BRANCH_S, DUMP_BRANCH_F = 0.1, 30e-12
+# Current into the node that each run drives; the runs at A and S must inject exactly 1 A
+DRIVES = {"": ("t", 1e-2), "_output": ("o", 1e-2), "_at_a": ("a", 1.0), "_at_s": ("s", 1.0)}
 
 
-def synthetic_stage(fit, units, code, drive_at):
+def synthetic_stage(fit, units, code, drive_at, drive):
     """Node voltages and core currents of a stage between a tank and a load, by nodal analysis."""
     names = ("t", "g", "a", "s", "o", "dump")
     index = {name: n for n, name in enumerate(names)}
@@ -54,12 +57,14 @@ def synthetic_stage(fit, units, code, drive_at):
         series("t", "g", 1j * omega * fit.cc)
         shunt("g", fit.gg + GATE_BIAS + 1j * omega * fit.cg)
         series("g", "a", 1j * omega * fit.cgd)
-        y[index["a"], index["g"]] += at_centre(omega, fit.gm)
+        y[index["a"], index["g"]] += at_centre(omega, fit.transconductance(units, code))
         shunt("a", cascode + dump + 1j * omega * (fit.ca + end + WIRE))
-        y[index["a"], index["o"]] -= fit.rho * cascode
+        y[index["a"], index["o"]] -= fit.rho_cascode * cascode
+        series("a", "o", 1j * omega * fit.c_ao)
         series("a", "s", coil_admittance(omega, LM))
         shunt("s", switched + 1j * omega * (fit.cs0 + on * fit.cs_unit + end + WIRE))
         y[index["s"], index["o"]] -= fit.rho * switched
+        series("s", "o", 1j * omega * fit.c_so)
         y[index["o"], index["a"]] -= at_centre(omega, fit.eta_cascode) * cascode
         y[index["o"], index["s"]] -= at_centre(omega, fit.eta_switch) * switched
         own = fit.g_out + on * fit.g_out_unit + 1j * omega * (fit.c_out + on * fit.c_out_unit)
@@ -67,14 +72,15 @@ def synthetic_stage(fit, units, code, drive_at):
         shunt("dump", DUMP_BRANCH_S + 1j * omega * DUMP_BRANCH_F)
         y[index["dump"], index["a"]] -= at_centre(omega, fit.eta_dump) * dump
 
-        drive = np.zeros(6, dtype=complex)
-        drive[index[drive_at]] = 1e-2
-        v = np.linalg.solve(y, drive)
+        current = np.zeros(6, dtype=complex)
+        current[index[drive_at]] = drive
+        v = np.linalg.solve(y, current)
         for name in names:
             values[name][k] = v[index[name]]
         values["gate"][k] = (fit.gg + 1j * omega * fit.cg) * v[index["g"]] + 1j * omega * fit.cgd * (v[index["g"]] - v[index["a"]])
-        values["i"][k] = own * v[index["o"]] - (at_centre(omega, fit.eta_cascode) * cascode * v[index["a"]]
-                                                + at_centre(omega, fit.eta_switch) * switched * v[index["s"]])
+        values["i"][k] = (own * v[index["o"]] - at_centre(omega, fit.eta_cascode) * cascode * v[index["a"]]
+                          - at_centre(omega, fit.eta_switch) * switched * v[index["s"]]
+                          + 1j * omega * (fit.c_ao * (v[index["o"]] - v[index["a"]]) + fit.c_so * (v[index["o"]] - v[index["s"]])))
         values["i_dump"][k] = at_centre(omega, fit.eta_dump) * dump * v[index["a"]]
     return values
 
@@ -82,10 +88,11 @@ def synthetic_stage(fit, units, code, drive_at):
 def synthetic_nodes(fit=KNOWN, units=VGA2_UNITS, codes=CODES):
     nodes = {}
     for code in codes:
-        nodes[code] = synthetic_stage(fit, units, code, "t")
-        output = synthetic_stage(fit, units, code, "o")
-        for key in ("g", "a", "s", "o", "i"):
-            nodes[code][key + "_output"] = output[key]
+        nodes[code] = {}
+        for run, (drive_at, drive) in DRIVES.items():
+            values = synthetic_stage(fit, units, code, drive_at, drive)
+            for key in ("g", "a", "s", "o", "i") + (("t", "gate", "i_dump") if run == "" else ()):
+                nodes[code][key + run] = values[key]
     return nodes
 
 
@@ -138,21 +145,51 @@ def test_wrong_number_of_bounds_fails():
 
 # STAGE FIT
 
+REAL_VALUES = ("gamma", "cgd", "ca", "g_top", "beta", "g_cascode", "beta_cascode", "g_dump", "beta_dump", "rho",
+               "rho_cascode", "c_ao", "c_so", "cs0", "cs_unit", "cc", "cg", "g_out", "c_out", "g_out_unit", "c_out_unit")
+
+
 def test_synthetic_stage_is_recovered():
     found = fitted(synthetic_nodes())
-    for name in ("cgd", "ca", "g_top", "beta", "kappa", "rho", "cs0", "cs_unit", "cc", "cg", "c_out", "g_out_unit"):
-        assert getattr(found, name) == pytest.approx(getattr(KNOWN, name), rel=0.02), name
-    assert found.gg == pytest.approx(KNOWN.gg + GATE_BIAS, rel=0.02)
+    for name in REAL_VALUES:
+        assert getattr(found, name) == pytest.approx(getattr(KNOWN, name), rel=0.01), name
+    assert found.gg == pytest.approx(KNOWN.gg + GATE_BIAS, rel=0.01)
     for name in ("gm", "eta_cascode", "eta_switch", "eta_dump"):
-        assert abs(getattr(found, name) - getattr(KNOWN, name)) < 0.02 * abs(getattr(KNOWN, name)), name
+        assert abs(getattr(found, name) - getattr(KNOWN, name)) < 0.01 * abs(getattr(KNOWN, name)), name
 
 
 def test_a_factor_of_two_is_seen():
-    doubled = StageFit(**{**KNOWN.__dict__, "gm": 2 * KNOWN.gm, "cgd": 2 * KNOWN.cgd, "cs_unit": 2 * KNOWN.cs_unit})
+    doubled = StageFit(**{**KNOWN.__dict__, "gm": 2 * KNOWN.gm, "cgd": 2 * KNOWN.cgd, "cs_unit": 2 * KNOWN.cs_unit,
+                          "c_ao": 2 * KNOWN.c_ao, "g_cascode": 2 * KNOWN.g_cascode, "gamma": 2 * KNOWN.gamma})
     found = fitted(synthetic_nodes(doubled))
-    assert abs(found.gm) == pytest.approx(2 * abs(KNOWN.gm), rel=0.02)
-    assert found.cgd == pytest.approx(2 * KNOWN.cgd, rel=0.02)
-    assert found.cs_unit == pytest.approx(2 * KNOWN.cs_unit, rel=0.02)
+    for name in ("cgd", "cs_unit", "c_ao", "g_cascode", "gamma"):
+        assert getattr(found, name) == pytest.approx(2 * getattr(KNOWN, name), rel=0.01), name
+    assert abs(found.gm) == pytest.approx(2 * abs(KNOWN.gm), rel=0.01)
+
+
+def test_coupling_to_the_output_is_told_from_the_pull():
+    moved = StageFit(**{**KNOWN.__dict__, "c_ao": 0.0, "c_so": 0.0, "rho": 0.14, "rho_cascode": 0.02})
+    found = fitted(synthetic_nodes(moved))
+    assert found.c_ao == pytest.approx(0.0, abs=1e-18) and found.c_so == pytest.approx(0.0, abs=1e-18)
+    assert found.rho == pytest.approx(0.14, rel=0.01)
+    assert found.rho_cascode == pytest.approx(0.02, rel=0.01)
+
+
+def test_mc_takes_the_switch_share():
+    # Only Mc's current at the output is seen, so a share of its own moves into its conductance.
+    moved = StageFit(**{**KNOWN.__dict__, "eta_cascode": complex(0.7, 0.02)})
+    found = fitted(synthetic_nodes(moved))
+    assert found.eta_cascode.real == pytest.approx(KNOWN.eta_switch.real, rel=1e-6)
+    assert found.g_cascode * found.eta_cascode.real == pytest.approx(KNOWN.g_cascode * 0.7, rel=0.01)
+
+
+def test_fitted_stage_gives_the_node_voltages_and_output_current():
+    nodes = synthetic_nodes()
+    found = fitted(nodes)
+    for code in CODES:
+        v = nodes[code]
+        for value, key in zip(stage_response(found, VGA2_UNITS, code, LM, WIRE, WIRE, OMEGA, v["g"], v["o"]), "asi"):
+            assert np.abs(value / v[key] - 1).max() < 0.01, (code, key)
 
 
 def test_every_order_of_the_codes_agrees():
@@ -165,9 +202,8 @@ def test_every_order_of_the_codes_agrees():
 def test_middle_codes_alone_fit_alike():
     codes = (2, 3, 5)
     found = fitted(synthetic_nodes(codes=codes), codes)
-    assert found.cgd == pytest.approx(KNOWN.cgd, rel=0.02)
-    assert found.beta == pytest.approx(KNOWN.beta, rel=0.02)
-    assert found.kappa == pytest.approx(KNOWN.kappa, rel=0.02)
+    for name in ("cgd", "beta", "beta_cascode", "beta_dump", "gamma", "c_ao"):
+        assert getattr(found, name) == pytest.approx(getattr(KNOWN, name), rel=0.01), name
 
 
 def test_two_codes_are_too_few():
@@ -180,17 +216,45 @@ def test_one_code_twice_fails():
         fitted(synthetic_nodes(), (0, 7, 7))
 
 
-def test_share_above_one_scales_both_shares():
-    strong = StageFit(**{**KNOWN.__dict__, "eta_switch": complex(1.2, 0.0)})
-    found = fitted(synthetic_nodes(strong))
-    assert abs(found.eta_switch) == pytest.approx(1.0)
-    assert abs(found.eta_cascode / found.eta_switch) == pytest.approx(abs(KNOWN.eta_cascode) / 1.2, rel=0.01)
+def test_share_above_one_is_held_at_one_and_keeps_the_output():
+    strong = StageFit(**{**KNOWN.__dict__, "eta_switch": complex(1.2, 0.0), "eta_cascode": complex(1.2, 0.02)})
+    nodes = synthetic_nodes(strong)
+    found = fitted(nodes)
+    assert max(abs(found.eta_switch), abs(found.eta_cascode)) == pytest.approx(1.0)
+    assert abs(found.gm) == pytest.approx(abs(KNOWN.gm) * abs(complex(1.2, 0.02)), rel=0.01)
+    # A and S then read 1.2 times high, and the output's pull on them is not scaled with them, so the
+    # current is kept to within a few percent
+    for code in CODES:
+        v = nodes[code]
+        current = stage_response(found, VGA2_UNITS, code, LM, WIRE, WIRE, OMEGA, v["g"], v["o"])[2]
+        assert np.abs(current / v["i"] - 1).max() < 0.03, code
 
 
 def test_missing_value_fails():
     nodes = synthetic_nodes()
     del nodes[7]["gate"]
     with pytest.raises(ValueError, match="no gate"):
+        fitted(nodes)
+
+
+def test_missing_run_fails():
+    nodes = synthetic_nodes()
+    del nodes[3]["s_at_s"]
+    with pytest.raises(ValueError, match="no s_at_s"):
+        fitted(nodes)
+
+
+def test_runs_that_repeat_each_other_fail():
+    nodes = synthetic_nodes()
+    for key in ("g", "a", "s", "o", "i"):
+        nodes[1][key + "_at_s"] = 2 * nodes[1][key + "_at_a"]
+    with pytest.raises(ValueError, match="do not separate"):
+        fitted(nodes)
+
+
+def test_mc_with_no_current_at_the_output_fails():
+    nodes = synthetic_nodes(StageFit(**{**KNOWN.__dict__, "eta_cascode": complex(-0.5, 0.0)}))
+    with pytest.raises(ValueError, match="Mc's conductance is not positive"):
         fitted(nodes)
 
 
@@ -214,6 +278,45 @@ def test_short_record_fails():
     nodes[7]["o"] = nodes[7]["o"][:5]
     with pytest.raises(ValueError, match="finite"):
         fitted(nodes)
+
+
+def stage_errors(fit, nodes):
+    return stage_agreement(FREQUENCY, nodes, CODES, fit, VGA2_UNITS, LM, WIRE, WIRE)
+
+
+def test_stage_agreement_of_the_fit_itself():
+    nodes = synthetic_nodes()
+    gain, phase = stage_errors(fitted(nodes), nodes)
+    assert gain < 0.01 and phase < 0.05
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_stage_agreement_sees_one_code_off(code):
+    # 0.2 dB and 1 degree more output current at one code; the highest code is the reference
+    nodes = synthetic_nodes()
+    found = fitted(nodes)
+    nodes[code]["i"] = nodes[code]["i"] / (10 ** (0.2 / 20) * np.exp(1j * math.radians(1.0)))
+    gain, phase = stage_errors(found, nodes)
+    assert gain == pytest.approx(0.2, abs=0.01)
+    assert phase == pytest.approx(1.0, abs=0.05)
+
+
+def test_stage_agreement_is_against_the_highest_code():
+    nodes = synthetic_nodes()
+    found = fitted(nodes)
+    nodes[7]["i"] = nodes[7]["i"] * np.exp(1j * math.radians(-2.0))
+    gain, phase = stage_errors(found, nodes)
+    assert phase == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("garbled", [0.0, np.nan])
+def test_stage_agreement_needs_a_current(garbled):
+    nodes = synthetic_nodes()
+    found = fitted(nodes)
+    nodes[1]["i"] = nodes[1]["i"].copy()
+    nodes[1]["i"][4] = garbled
+    with pytest.raises(ValueError, match="code 1: the deck's output current"):
+        stage_errors(found, nodes)
 
 
 # NODES AROUND THE STAGES
