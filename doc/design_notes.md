@@ -695,6 +695,100 @@ Open points:
 - The reflection row holds by 0.006 dB at tt and ss_lowrc_hot. Its worst point is at 0.1 GHz, where
   the model's input is nearly lossless.
 
+### VGA1's phase steps on the final cores
+On the final cores (VGA1 units 12 um as two 6 um fingers, LM1 0.6 nH) every model row still held,
+but the model's phase fell by about 0.2 deg a code inside every group of four codes, where the
+transistors' barely moved. We now fit each stage node by node. The stage deck of each stage runs
+every code four times: from port 1, then with 1 A into the output net, into node A and into node S,
+one at a time. At each frequency the four runs give the current into the core at A, at S and at its
+output as coefficients on the gate, A, S and output voltages, and every stage value is fitted from
+those coefficients. The kappa search and the Gauss-Newton steps are gone. The model bench prints
+`vga1_stage_gain_error_db` and `vga1_stage_phase_error_deg` (and the same for VGA2): the largest
+difference over 2.0 to 2.9 GHz between the fitted stage and its deck of any code's output current
+against the highest code, with the deck's own gate and output voltages.
+
+Failures met and fixed:
+- **No path from the output to A and S.** Seen: in the before run below the old fit held VGA1's
+  node-A capacitance (ca1) at its bound of zero at all five corners, gave the transconductor a phase
+  of -3.8 to -6.7 deg and set kappa to 0.88 to 0.92. Compared by hand with the fit of ba26b8b on
+  that run's records, VGA1's output current against code 3 was 0.99 to 1.27 deg off its stage deck
+  (VGA2 0.22 to 0.29 deg). Cause: with two runs a code the fit could not tell the transconductor
+  from A's own admittance and the output's pull on A, and the model pulled on A and S only through a
+  conductance. The extracted VGA1 holds 11.0 fF from A to the output and 3.4 fF from S to it. The
+  four runs at tt read the output's pull on A as 3.08 mS with 15.9 fF, and on S as 3.4 fF at code 0.
+  The output swings 3.7 times the gate, so the 15.9 fF alone puts about 0.9 mS in quadrature on A's
+  38.4 mS, near 1.3 deg. Read from the four runs, ca1 is 159 fF at tt, and node A's conductance per
+  Mc or Md unit is 0.98 to 0.99 of a switch unit's. Fix: capacitors `cao` and `cso` from A and S to
+  the output, bounded at zero, and Mc's own pull `rhoc`, which at tt is 0.091 against the switches'
+  0.068.
+- **Every VGA1 step 0.010 to 0.019 dB low.** Seen: with the node fit alone (run `model_try1` below),
+  the step error was 0.079 dB at tt, at the carry from code 15 to 16. Cause: node A's level rises as
+  more units share the transconductor's current, and the transconductance rises with it, 0.5% from
+  code 0 to 3 in VGA1 and 3.3% from code 0 to 7 in VGA2 at tt. The old kappa had taken this up. Fix:
+  the transconductance goes as (units conducting) ** `gamma`, fitted over every code.
+- **VGA2's steps with Mc and Md on one law.** Seen: with gamma added and refitted by hand on the
+  records of `model_try1`, VGA2's output current against code 7 was up to 0.18 dB off its deck, with
+  a largest step error of 0.071 dB at tt. Cause: Mc's share of A's conductance falls 2.5% from code
+  0 to 7, and one law with one ratio for Mc and Md cannot follow it. A's conductance also holds the
+  transconductor's own output conductance, and Md drains into the dump's branch, not the output.
+  Fix: node A cannot tell Mc from the rest of its load, so Mc is taken from its current at the
+  output with the switch units' share (the same device into the same net), and Md with the rest of
+  A's load. Each follows a power law of its own (`gctop`, `betac`, `gdtop`, `betad`), which replace
+  kappa. Md's fitted share at the dump's branch is then 0.58 to 0.73 in VGA1 and 0.86 to 0.93 in
+  VGA2, since its conductance carries that rest.
+
+The printed unit capacitance at S was 12.0 fF against 7.0 fF at the operating point. Those two did
+not measure the same thing: the fitted figure spread node S's empty capacitance (the off units'
+junctions and S's wiring) over VGA1's three switch units, and the operating point added the junction
+to Mc's source capacitance. The bench now prints what an on switch unit adds at S against the Mc
+copy's `css`, 3.95 fF against 4.27 fF at tt.
+
+Run with `signoff sim signoff/aquastep.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_lowrc_hot -j 2
+--out build/signoff/model_before` on 2026-12-20 on commit ba26b8b (before), and the same command
+without `--out` on commit 8eadef0 (after). `make model-cards` on commit ca1a95a gave the same figures
+and wrote the committed cards. `model_try1` is `--corner tt --out build/signoff/model_try1` on the
+working tree of branch model2 on ba26b8b with the node fit and the common law.
+
+| Corner | Spread error (deg) | Phase error (deg) | Gain error at 2.44 GHz (dB) | Gain error over the band (dB) | Step error (dB) | S21 phase error, 2.0 to 2.9 GHz (deg) | VGA1 stage phase error (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.88 to 0.20 | 0.79 to 0.24 | 0.178 to 0.085 | 0.235 to 0.085 | 0.039 to 0.041 | 3.27 to 1.56 | 1.10 to 0.09 |
+| ss_hot | 1.01 to 0.25 | 0.86 to 0.30 | 0.063 to 0.034 | 0.104 to 0.046 | 0.027 to 0.036 | 2.66 to 1.43 | 1.08 to 0.14 |
+| ss_cold | 1.02 to 0.11 | 0.81 to 0.34 | 0.068 to 0.041 | 0.110 to 0.054 | 0.028 to 0.039 | 2.68 to 1.38 | 0.99 to 0.17 |
+| ff_cold | 0.18 to 0.15 | 0.53 to 0.24 | 0.320 to 0.048 | 0.341 to 0.079 | 0.065 to 0.041 | 3.99 to 1.70 | 1.08 to 0.08 |
+| ss_lowrc_hot | 0.31 to 0.21 | 0.86 to 0.25 | 0.309 to 0.043 | 0.320 to 0.054 | 0.045 to 0.039 | 3.27 to 1.52 | 1.27 to 0.08 |
+
+The VGA1 stage phase error before was compared by hand with the fit of ba26b8b on the before run's
+records, and after it is the bench's own `vga1_stage_phase_error_deg`.
+
+`model_try1` read 0.40 deg of spread error, 0.34 deg of phase error and 0.079 dB of step error at
+tt. The model's smallest step is 0.084 to 0.106 dB after, its largest reflection unchanged at
+-0.0056 to -0.0189 dB, and the S21 magnitude error over 2.0 to 2.9 GHz 0.07 to 0.14 dB (0.29 to
+0.34 dB before). Values at their bound of zero in the new cards: gg_lna, gs_buf and gload at tt,
+gg_lna, gs_buf and c_out_unit1 at ff_cold, gg_lna and gload at ss_lowrc_hot, none at ss_hot and
+ss_cold. ca1 is 144 to 172 fF.
+
+The planted faults are still caught. Run with `signoff run signoff/aquastep.toml --only faults -j 2
+--out build/signoff/faults` on 2026-12-20 on commit 8eadef0 (23 minutes, faults check 5 of 5):
+
+| Fault | Row that caught it | Figure over the five corners |
+|---|---|---|
+| both coils at ten times their values, IP | phase_spread | 17.1 to 24.7 deg |
+| the same, model refitted | model_phase_spread | 17.2 to 24.8 deg |
+| model code frozen at 31 | model_gain_error | 18.0 to 18.8 dB |
+| model reads G0 and G1 exchanged | model_step_error | 0.200 to 0.274 dB |
+| the same | model_step_min | -0.143 to -0.101 dB |
+
+Its clean copy met all 26 rows of the specification, the model rows with the figures above.
+
+Open points:
+- VGA2 codes 1 to 3 (IP codes 4 to 15) read about 0.2 deg below the transistors at tt. VGA2's switch
+  conductance strays up to 0.7% from its power law, and the largest stage phase error is now VGA2's,
+  0.20 to 0.28 deg.
+- The step error is 0.002 to 0.012 dB larger than before at tt, ss_hot and ss_cold, and smaller at
+  ff_cold and ss_lowrc_hot.
+- Mc's share at the output is taken as the switch units'. Only their product with Mc's conductance is
+  seen, so this places the difference in Md's share rather than in Mc's.
+
 ## Drawn cores fit for silicon
 
 The cores were reworked so that they survive their currents and their substrate: every bus, riser
