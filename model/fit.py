@@ -516,10 +516,3 @@ def input_admittance(fit, units, code, lm, cw_a, cw_s, omega):
     node_a = gc + gd + 1j * omega * (fit.cgd + fit.ca + fit.c_ao + end + cw_a) + lm_y * switch / (lm_y + switch)
     gain = -(at_centre(omega, fit.transconductance(units, code)) - 1j * omega * fit.cgd) / node_a
     return fit.gg + 1j * omega * fit.cg + 1j * omega * fit.cgd * (1 - gain)
-
-
-def gate_branch(fit, units, code, lm, cw_a, cw_s, omega):
-    """The coupling capacitor in series with the stage's gate node at one code."""
-    coupling = 1j * omega * fit.cc
-    gate = input_admittance(fit, units, code, lm, cw_a, cw_s, omega)
-    return coupling * gate / (coupling + gate)

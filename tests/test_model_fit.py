@@ -429,9 +429,8 @@ def nodal(size, elements, drive):
     return np.linalg.solve(y, drive)
 
 
-def test_input_elements_are_recovered():
-    known = dict(c_rfin=30e-15, cin=2.9e-12, gg=1e-4, cg=25e-15, cgs=600e-15, gm=complex(0.038, -0.004), cs=200e-15,
-                 trans=complex(-0.036, 0.008), g_out=2e-4, c_out=90e-15)
+def input_match_voltages(known):
+    """Node voltages of a synthetic input match driven from a 50 ohm port, over the wide band."""
     rfin, lna_in, gate, source = range(4)
     voltages = {key: np.empty(len(WIDE), dtype=complex) for key in ("rfin", "lna_in", "gate", "source")}
     for k, omega in enumerate(WIDE_OMEGA):
@@ -445,6 +444,13 @@ def test_input_elements_are_recovered():
         solved = nodal(4, elements, np.array([1 / 50, 0, 0, 0]))
         for key, node in zip(voltages, (rfin, lna_in, gate, source)):
             voltages[key][k] = solved[node]
+    return voltages
+
+
+def test_input_elements_are_recovered():
+    known = dict(c_rfin=30e-15, cin=2.9e-12, gg=1e-4, cg=25e-15, cgs=600e-15, gm=complex(0.038, -0.004), cs=200e-15,
+                 trans=complex(-0.036, 0.008), g_out=2e-4, c_out=90e-15)
+    voltages = input_match_voltages(known)
     voltages["t1"] = 3 * np.exp(1j * (WIDE - 2.44e9) / 2e8)
     vgs = voltages["gate"] - voltages["source"]
     drive = at_centre(WIDE_OMEGA, known["trans"]) * vgs - (known["g_out"] + 1j * WIDE_OMEGA * known["c_out"]) * voltages["t1"]
@@ -455,19 +461,7 @@ def test_input_elements_are_recovered():
 
 def test_negative_gate_conductance_is_held_at_zero():
     known = dict(c_rfin=30e-15, cin=2.9e-12, gg=-2e-4, cg=25e-15, cgs=600e-15, gm=complex(0.038, -0.004), cs=200e-15)
-    rfin, lna_in, gate, source = range(4)
-    voltages = {key: np.empty(len(WIDE), dtype=complex) for key in ("rfin", "lna_in", "gate", "source")}
-    for k, omega in enumerate(WIDE_OMEGA):
-        gm = at_centre(omega, known["gm"])
-        elements = [(rfin, None, 1 / 50 + 1j * omega * (known["c_rfin"] + LG * 1e-5)),
-                    (rfin, lna_in, coil_admittance(omega, LG)), (lna_in, None, 1j * omega * LG * 1e-5),
-                    (lna_in, gate, 1j * omega * known["cin"]), (gate, None, known["gg"] + 1j * omega * known["cg"]),
-                    (gate, source, 1j * omega * known["cgs"]),
-                    (source, None, coil_admittance(omega, LS) + 1j * omega * (LS * 1e-5 + known["cs"])),
-                    (source, gate, -gm, "transfer"), (source, source, gm, "transfer")]
-        solved = nodal(4, elements, np.array([1 / 50, 0, 0, 0]))
-        for key, node in zip(voltages, (rfin, lna_in, gate, source)):
-            voltages[key][k] = solved[node]
+    voltages = input_match_voltages(known)
     voltages["t1"] = 3 + 0 * WIDE
     found = fit_input(WIDE, voltages, LG, LS, 0.04 * (voltages["gate"] - voltages["source"]))
     assert found.gg == 0
