@@ -32,7 +32,7 @@ RFIN ─┤├─ LNA ───┤├─ VGA1 ───┤├─ VGA2 ───�
 ## Results
 
 Every row of the specification's limits, and the project's own rows, from `signoff run --release`
-of 2026-12-20 on commit bbe9357, on every configuration at the five locked corners. Every IP row was
+of 2026-12-20 on commit ae74a55, on every configuration at the five locked corners. Every IP row was
 simulated with VGA1 and VGA2 extracted from their layouts and the reference, the LNA and the buffer
 as schematics; the stage rows judge each extracted core alone, and the model rows compare the fitted
 Verilog-A model with those transistors. The tt column is the typical corner (1.8 V, 27 C); for
@@ -41,45 +41,55 @@ corners (tt, ss_hot, ss_cold, ff_cold, ss_lowrc_hot).
 
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
-| gain_max (S21 at code 31) | at least 10 dB | 20.19 dB | 13.74 dB at ss_cold | aquastep |
-| gain_range | at least 12 dB | 18.47 dB | 18.14 dB at ss_cold | aquastep |
-| gain_step (smallest of the 31 steps) | at least 0.01 dB | 0.112 dB | 0.100 dB at ss_cold | aquastep |
-| gain_step_mismatch | at least 0.01 dB | 0.104 dB | 0.104 dB, tt sample 10 | aquastep |
-| phase_spread | at most 6 deg | 2.06 deg | 3.36 deg at ss_lowrc_hot | aquastep |
-| phase_spread_mismatch | at most 6 deg | 2.37 deg | 2.37 deg, tt sample 22 | aquastep |
-| phase_spread_stretch | at most 3 deg, printed only | 2.06 deg | 3.36 deg at ss_lowrc_hot, missed | aquastep |
-| phase_spread_uncompensated (both coils shorted) | printed only | 3.49 deg | tt only | aquastep |
-| noise_figure (code 31, 290 K source) | at most 5.5 dB | 2.89 dB | 4.24 dB at ss_hot | aquastep |
+| gain_max (S21 at code 31) | at least 10 dB | 19.90 dB | 13.23 dB at ss_cold | aquastep |
+| gain_range | at least 12 dB | 18.33 dB | 18.01 dB at ss_cold | aquastep |
+| gain_step (smallest of the 31 steps) | at least 0.01 dB | 0.101 dB | 0.088 dB at ss_cold | aquastep |
+| gain_step_mismatch | at least 0.01 dB | 0.092 dB | 0.092 dB, tt sample 30 | aquastep |
+| phase_spread | at most 6 deg | 1.68 deg | 2.93 deg at ss_lowrc_hot | aquastep |
+| phase_spread_mismatch | at most 6 deg | 2.07 deg | 2.07 deg, tt sample 22 | aquastep |
+| phase_spread_stretch | at most 3 deg, printed only | 1.68 deg | 2.93 deg at ss_lowrc_hot | aquastep |
+| phase_spread_uncompensated (both coils shorted) | printed only | 2.66 deg | tt only | aquastep |
+| noise_figure (code 31, 290 K source) | at most 5.5 dB | 2.90 dB | 4.29 dB at ss_hot | aquastep |
 | s11 (all codes) | at most -10 dB | -23.5 dB | -15.2 dB at ff_cold | aquastep |
-| s22 (all codes) | at most -10 dB | -18.4 dB | -14.3 dB at ss_hot | aquastep |
-| rollet_k (0.1 to 10 GHz, all codes) | above 1 | 1274 | 309 at ff_cold | aquastep |
+| s22 (all codes) | at most -10 dB | -18.3 dB | -14.3 dB at ss_hot | aquastep |
+| rollet_k (0.1 to 10 GHz, all codes) | above 1 | 1229 | 294 at ff_cold | aquastep |
 | rollet_delta | below 1 | 0.81 | 0.86 at ff_cold | aquastep |
 | reference_loop | at most 0.9 | 0.51 | 0.52 at ff_cold | aquastep |
-| startup (ramps of 1 us and 100 us) | at most 5 us | 0 us | 0.003 us at ss_cold | aquastep |
-| power | at most 28 mW | 23.86 mW | tt only | aquastep |
-| function (transient gain, code 31) | at least 10 dB | 20.67 dB | 14.84 dB at ss_cold | aquastep |
-| function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.111 dB | tt only | aquastep |
-| model_agreement (model spread less transistor spread, magnitude) | at most 1.5 deg | 0.05 deg | 0.45 deg at ss_lowrc_hot | aquastep |
-| model_phase_error (largest model-to-transistor phase difference, any code) | at most 1.5 deg | 0.78 deg | 0.85 deg at ff_cold | aquastep |
-| model_gain_error (largest S21 magnitude difference, any code, 2.44 GHz) | at most 0.5 dB | 0.10 dB | 0.16 dB at ff_cold | aquastep |
-| model_gain_error_band (the same over 2.40 to 2.48 GHz) | at most 1.5 dB | 0.12 dB | 0.19 dB at ff_cold | aquastep |
-| model_phase_spread (the model's own spread) | at most 6 deg | 2.11 deg | 2.92 deg at ss_lowrc_hot | aquastep |
-| gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.120 dB | 0.110 dB at ss_cold | aquastep |
-| gain_step_pin_skew_mismatch | at least 0.01 dB | 0.113 dB | 0.113 dB, tt sample 7 | aquastep |
-| stage_phase_spread, VGA1 alone (4 codes) | at most 6 deg | 0.59 deg | 0.96 deg at ss_lowrc_hot | vga1 |
-| stage_phase_spread, VGA2 alone (8 codes) | at most 6 deg | 0.97 deg | 2.82 deg at ss_lowrc_hot | vga2 |
+| startup (ramps of 1 us and 100 us) | at most 5 us | 0 us | 0.00214 us at ss_cold | aquastep |
+| power | at most 28 mW | 24.06 mW | tt only | aquastep |
+| function (transient gain, code 31) | at least 10 dB | 20.47 dB | 14.35 dB at ss_cold | aquastep |
+| function_codes (32-code transient, smallest step) | at least 0.01 dB | 0.101 dB | tt only | aquastep |
+| model_agreement (model spread less transistor spread, magnitude) | at most 1.5 deg | 0.20 deg | 0.25 deg at ss_hot | aquastep |
+| model_phase_error (largest model-to-transistor phase difference, any code) | at most 1.5 deg | 0.24 deg | 0.34 deg at ss_cold | aquastep |
+| model_gain_error (largest S21 magnitude difference, any code, 2.44 GHz) | at most 0.5 dB | 0.09 dB | 0.09 dB at tt | aquastep |
+| model_gain_error_band (the same over 2.40 to 2.48 GHz) | at most 1.5 dB | 0.09 dB | 0.09 dB at tt | aquastep |
+| model_phase_spread (the model's own spread) | at most 6 deg | 1.88 deg | 3.14 deg at ss_lowrc_hot | aquastep |
+| model_step_error (largest error of any step, 2.44 GHz) | at most 0.1 dB | 0.041 dB | 0.041 dB at tt | aquastep |
+| model_step_min (the model's own smallest step) | at least 0.01 dB | 0.095 dB | 0.084 dB at ss_cold | aquastep |
+| model_reflection (largest \|S11\| or \|S22\|, 0.1 to 10 GHz, all codes) | at most 0 dB | -0.0060 dB | -0.0056 dB at ss_lowrc_hot | aquastep |
+| gain_step_pin_skew (G3 to G0 at +20 mV, G4 at -20 mV) | at least 0.01 dB | 0.115 dB | 0.100 dB at ss_hot | aquastep |
+| gain_step_pin_skew_mismatch | at least 0.01 dB | 0.107 dB | 0.107 dB, tt sample 30 | aquastep |
+| stage_phase_spread, VGA1 alone (4 codes) | at most 6 deg | 0.20 deg | 0.49 deg at ss_lowrc_hot | vga1 |
+| stage_phase_spread, VGA2 alone (8 codes) | at most 6 deg | 1.13 deg | 2.87 deg at ss_lowrc_hot | vga2 |
 
 The Run column names the configuration in `signoff/`. Both drawn cores pass DRC in the kit's KLayout
 deck and in Magic's full rules, and match their schematics in LVS. The planted faults are all
 caught: both compensation coils at ten times their values fail phase_spread and model_phase_spread,
-a model whose code is frozen at 31 fails model_gain_error, and the two VGA2 slips (gain pins
-exchanged in the schematic, dump sources on S in the layout) fail LVS. `signoff run --release` ended
-in SIGNOFF PASS on `aquastep.toml`, `vga1.toml` and `vga2.toml`. The stretch row
-phase_spread_stretch gates nothing and is missed at ss_lowrc_hot; it is listed in
-`signoff/pending` with its best figure.
+a model whose code is frozen at 31 fails model_gain_error, a model with G0 and G1 exchanged fails
+model_step_error and model_step_min, and the two VGA2 slips (gain pins exchanged in the schematic,
+dump sources on S in the layout) fail LVS. `signoff run --release` ended in SIGNOFF PASS on
+`aquastep.toml`, `vga1.toml` and `vga2.toml`. The stretch row phase_spread_stretch gates nothing and
+is met at every locked corner.
+
+Beyond the locked corners, `make cross-corners` holds every row at 56 crossed points, and the phase
+spread reaches 3.07 deg at two of them (ff with high R and C at -40 C and 1.9 V, ss with low R and C
+at 85 C and 1.9 V). The view with wire resistance (`make rc`, `make rc-ip`) moves VGA2's phase by up
+to 1.03 deg against the signed-off view and puts the IP's spread at 3.40 deg at ss_lowrc_hot. Both are
+the project's own targets, missed and listed in `signoff/pending` with their figures.
 
 Every conductor of the drawn cores is within the kit's current limits (`make current-density` of
-2026-12-20: at most 2.32 mA/um against 2.8 mA/um on metal, and 0.152 mA against 0.29 mA per via1).
+2026-12-20: at most 2.33 mA/um against 2.8 mA/um on metal, and 0.158 mA against 0.29 mA per via1),
+in the signed-off view and with every transistor's drawn sa and sb.
 
 The datasheet is in `doc/datasheet.md`, the design review in `doc/design_review.rst` and the design
 notes in `doc/design_notes.md`.
@@ -107,28 +117,33 @@ list):
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The release run,
-`signoff run --release` on every configuration of 2026-12-20 on commit bbe9357, ended in
-`SIGNOFF PASS` on all three. `signoff/pending` holds one row of the project's own, the missed
-3 degree stretch of the phase spread, which gates nothing and is printed by CI.
+`signoff run --release` on every configuration of 2026-12-20 on commit ae74a55, ended in
+`SIGNOFF PASS` on all three. `signoff/pending` holds four rows of the project's own, which gate
+nothing and are printed by CI: the spread at two crossed points, the two RC-view targets, and one
+crossed point where VGA1's stage bench prints no figure.
 
 Design runs that CI does not gate are make targets: `make lm-sweep` (compensation coils at the
 locked corners and every crossed point), `make cross-corners` (sp at every FET corner crossed with
-every R and C corner, both ends of temperature and both ends of the supply), `make current-density`
-(each bus, riser and via of the drawn cores against the kit's current limits; it stops on any
-conductor over its limit), `make stress` (the stage benches with the units' drawn sa and sb set by
-hand), `make rc` (the stage benches on cores extracted with wire resistance, one net shorted at a
-time), `make model-cards` (the model's parameter cards from the model bench's runs), `make tank-match` (stage benches against the chain), `make pins-ideal` (pin driver against
-ideal pins), `make pin-level` (every pin 20 mV above and below VDD), `make design-run` (interstage
-voltages and VGA input capacitance), `make linearity` (input P1dB, HD2 and HD3 at codes 0, 15 and
-31), `make touchstone` (one Touchstone file per code in `build/touchstone`), `make plots` (datasheet
-plots and core pictures) and `make tables` (the datasheet's generated tables). Their recorded
-results are in `doc/design_notes.md` and the datasheet.
+every R and C corner, both ends of temperature and both ends of the supply), `make cross-blocks`
+(the start-up bench and both stage benches at the same corners), `make current-density` (each bus,
+riser and via of the drawn cores against the kit's current limits; it stops on any conductor over
+its limit), `make stress` (the stage and mirror benches with every transistor's drawn sa and sb set
+by hand), `make rc` (the stage benches on cores extracted with wire resistance at the locked
+corners, each code's phase against the signed-off view, and one net shorted at a time), `make rc-ip`
+(the IP's sp bench on that view), `make model-cards` (the model bench at the locked corners and its
+parameter cards), `make tank-match` (stage benches against the chain), `make pins-ideal` (pin driver
+against ideal pins), `make pin-level` (every pin 20 mV above and below VDD), `make design-run`
+(interstage voltages and VGA input capacitance), `make linearity` (input P1dB, HD2 and HD3 at codes
+0, 15 and 31), `make touchstone` (one Touchstone file per code in `build/touchstone`), `make plots`
+(datasheet plots and core pictures) and `make tables` (the datasheet's generated tables). Their
+recorded results are in `doc/design_notes.md` and the datasheet.
 
 ## Using the model
 
 `make model` compiles `model/aquastep.va` into `build/model/aquastep.osdi`. Each locked corner has a
-fitted card in `model/` (`aquastep_tt.spice` and so on), written by `make model-cards` from the model
-bench's runs; its first lines name the run that made it. The model's ports are AC-coupled, it draws
+fitted card in `model/` (`aquastep_tt.spice` and so on), written by `make model-cards` from its own
+run of the model bench; its first lines name the run that made it. A card matches its own corner
+only. The model's ports are AC-coupled, it draws
 the IP's supply current for its corner from VDD, and the gain pins take the IP's levels. One element
 at the typical corner:
 
