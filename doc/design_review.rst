@@ -23,6 +23,10 @@ points and in mismatch, the shipped cards in plain decks and the kit's stress mo
 mirrors (V1 to V6). A review of the plan that answered it added X4 and X5. Those cases are in the
 fourth table, with the runs that answer them on the final cores.
 
+The same reviews raised findings on parts that are not built yet: the power-down and low-gain modes
+(G2, G3, P1, P3, P5, X1 to X3) and the model for system use (P4, V7). No test or run covers them yet,
+and the fifth table keeps them with the work that will answer them.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 10 30 27
@@ -415,10 +419,11 @@ fourth table, with the runs that answer them on the final cores.
        RC view.
      - margin
      - A and S are fed at the row's centre on metal4 straps, over the transconductor. The bus
-       resistance was not the cause: the remaining difference lies in the diffusion contacts
-       (185 ohm a licon in the kit's Magic technology), which the capacitance-only view leaves out.
+       resistance was not the cause: the remaining difference lies in the wire resistors at each
+       transistor's source and drain, which hold the fingers' contacts (185 ohm a licon in the kit's
+       Magic technology) and which the capacitance-only view leaves out.
        VGA1 meets the 0.3 degree target (0.16 degrees), VGA2 misses it (1.03 degrees at ff_cold,
-       0.27 with the contacts shorted) after three recorded drawings. No coil pair holds both views
+       0.27 with those resistors shorted) after three recorded drawings. No coil pair holds both views
        within 3 degrees, so the coils are chosen on the signed-off view, and both misses are listed
        in ``signoff/pending``.
      - ``make rc`` (each code's phase in both views at the five locked corners), ``make rc-ip``,
@@ -442,3 +447,63 @@ fourth table, with the runs that answer them on the final cores.
      - wrong
      - G0 stays whole beside the centre (V6); every unit finger keeps sa 0.29 um and sb 0.73 um.
      - ``make stress`` (sa and sb measured on the GDS for every finger)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - G2
+     - The IP has no power-down, which a receive element of a time-division radio needs between its slots.
+     - product gap
+     - Pin EN, with a mirror-gate switch, a start-up kick opened by EN and clamps on every bias line (plan, section Modes). Not built.
+     - none yet
+   * - G3
+     - Input P1dB is -33 to -34 dBm at every code, so lowering the code buys no linearity.
+     - product gap
+     - Pin LG, a low-gain mode that steers the LNA's cascode current (plan, section Modes). Not built.
+     - none yet
+   * - P1
+     - A low-gain drop of 15 dB leaves the input P1dB near -19 dBm at tt and about -25 dBm at ff_cold at code 31.
+     - row fails
+     - A drop of at least 21 dB and a compression row at -20 dBm of input in the low-gain mode. Not built.
+     - none yet
+   * - P3
+     - With the mirrors off, the bias lines drain only through the replica diodes, so the supply current falls as 1/t.
+     - row fails
+     - NMOS clamps on every bias line from one inverter of EN; the off current read 10 us after EN falls. Not built.
+     - none yet
+   * - P4
+     - Noise and a transconductor limit fitted at the ports would follow the low-gain transfer wrongly.
+     - wrong
+     - Noise sources and limits in the stages where they arise, with a current limit in the buffer. Not built.
+     - none yet
+   * - P5
+     - A start-up pull-up fed from EN would put EN on a junction while the IP's supply is off.
+     - silicon
+     - EN and LG drive gates only. Not built.
+     - none yet
+   * - V7
+     - Outside 2.0 to 2.9 GHz the model's S21 is far from the IP's, and the valid span is easy to miss.
+     - limited
+     - The bench prints the S21 error at 0.1 to 10 GHz, and the README gives the valid span. Not built; the README already says that a card matches its own corner only.
+     - none yet
+   * - X1
+     - Counting start-up from the ramp's end misreads a start with EN rising after the ramp.
+     - row fails
+     - The EN bench counts from the later of the ramp's end and EN's edge. Not built.
+     - none yet
+   * - X2
+     - LG on the dump's gate makes the low-gain share depend on the pin's level.
+     - hides a failure
+     - A switch through an inverter ties the dump's gate to VSS or to the main part's gate net. Not built.
+     - none yet
+   * - X3
+     - At ff_cold a 21 dB drop leaves no margin on the -20 dBm compression row.
+     - row fails
+     - The share is sized at ff_cold for a drop of about 24 dB. Not built.
+     - none yet

@@ -96,10 +96,10 @@ def write_mirror(folder, signed_ma=2.5, stressed_ma=2.45, corners=current_densit
                              {"mt_ma": [value], "mr_ma": [0.125], "ratio": [value / 0.125]})
 
 
-def run(tmp_path, capsys, mirror=True):
+def run(tmp_path, capsys, mirror=True, signed_ma=2.5, stressed_ma=2.45):
     (tmp_path / "tech.lef").write_text(LEF)
     if mirror:
-        write_mirror(tmp_path / "mirror")
+        write_mirror(tmp_path / "mirror", signed_ma=signed_ma, stressed_ma=stressed_ma)
     status = current_density.main(["--layout", str(tmp_path / "layout"), "--currents", str(tmp_path / "currents"),
                                    "--lef", str(tmp_path / "tech.lef"),
                                    "--mirror-signed", str(tmp_path / "mirror" / "{cell}_signed"),
@@ -193,13 +193,7 @@ def test_stressed_view_sets_the_worst_when_larger(tmp_path, capsys):
     # the transconductor runs 10% high with the drawn sa and sb, so the out bus carries 2.497 mA
     write_layout(tmp_path / "layout", table_ma=2.6)
     write_currents(tmp_path / "currents")
-    (tmp_path / "tech.lef").write_text(LEF)
-    write_mirror(tmp_path / "mirror", signed_ma=2.5, stressed_ma=2.75)
-    status = current_density.main(["--layout", str(tmp_path / "layout"), "--currents", str(tmp_path / "currents"),
-                                   "--lef", str(tmp_path / "tech.lef"),
-                                   "--mirror-signed", str(tmp_path / "mirror" / "{cell}_signed"),
-                                   "--mirror-stressed", str(tmp_path / "mirror" / "{cell}_stressed")])
-    out = capsys.readouterr().out
+    status, out = run(tmp_path, capsys, signed_ma=2.5, stressed_ma=2.75)
     assert status == 0, out
     line = next(line for line in out.splitlines() if line.startswith("vga1  out_bus"))
     assert "2.497" in line and "stressed" in line

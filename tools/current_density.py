@@ -176,11 +176,13 @@ def check(layout_folder, currents_folder, lef, mirror_signed, mirror_stressed):
     limits = lef_limits(lef)
     currents, fingers, missing = read_currents(currents_folder)
     lines, failures = [], list(missing)
+    factors_of = {}
 
     for cell in CELLS:
         conductors = read_conductors(Path(layout_folder) / f"{cell}.conductors")
         count = cut_counter(Path(layout_folder) / f"{cell}.gds")
         factors, unread = stress_factors(mirror_signed.format(cell=cell), mirror_stressed.format(cell=cell))
+        factors_of[cell] = factors
         failures += [f"{cell} mirror run: {text}" for text in unread]
 
         # Worst over both views, corners and codes for every drawn piece
@@ -232,8 +234,7 @@ def check(layout_folder, currents_folder, lef, mirror_signed, mirror_stressed):
             if density > limit:
                 failures.append(f"{cell_name} {kind} on {layer}: {density:.3f} against a limit of {limit}")
 
-    for cell in CELLS:
-        factors, _ = stress_factors(mirror_signed.format(cell=cell), mirror_stressed.format(cell=cell))
+    for cell, factors in factors_of.items():
         shown = ", ".join(f"{corner} {factors[corner]:.3f}" for corner in CORNERS if corner in factors)
         print(f"{cell} transconductor current, stressed over signed-off: {shown}")
     print(f"{'core':5} {'conductor':22} {'layer':6} {'mA':>6} {'worst at':34} {'size':>10} {'density':>9} {'limit':>6}")

@@ -81,10 +81,12 @@ dump sources on S in the layout) fail LVS. `signoff run --release` ended in SIGN
 `aquastep.toml`, `vga1.toml` and `vga2.toml`. The stretch row phase_spread_stretch gates nothing and
 is met at every locked corner.
 
-Beyond the locked corners, `make cross-corners` holds every row at 56 crossed points, and the phase
-spread reaches 3.07 deg at two of them (ff with high R and C at -40 C and 1.9 V, ss with low R and C
-at 85 C and 1.9 V). The view with wire resistance (`make rc`, `make rc-ip`) moves VGA2's phase by up
-to 1.03 deg against the signed-off view and puts the IP's spread at 3.40 deg at ss_lowrc_hot. Both are
+Beyond the locked corners, `make cross-corners` of 2026-12-20 (on the circuits of commit 1fa028e,
+which the release run carries unchanged) holds every row at 56 crossed points, and the phase spread
+reaches 3.07 deg at two of them (ff with high R and C at -40 C and 1.9 V, ss with low R and C at
+85 C and 1.9 V). The view with wire resistance (`make rc` and `make rc-ip` of the same day and
+circuits) moves VGA2's phase by up to 1.03 deg against the signed-off view and puts the IP's spread
+at 3.40 deg at ss_lowrc_hot. Both are
 the project's own targets, missed and listed in `signoff/pending` with their figures.
 
 Every conductor of the drawn cores is within the kit's current limits (`make current-density` of

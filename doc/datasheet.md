@@ -395,8 +395,8 @@ drawn sa and sb set by hand in a copy of each extracted netlist (`make stress`),
 runs 1.7 to 2.8% below the signed-off view at the five corners, the gain moves by -0.10 dB and every
 step by 0.1% or less at tt. With wire resistance extracted (`make rc`), each code's phase against the
 reference code moves by at most 0.16 degrees in VGA1 and 1.03 degrees in VGA2 (code 0, ff_cold)
-against the capacitance-only view; with the diffusion contacts shorted VGA2 moves by 0.27 degrees,
-so the rest is the contacts' resistance. The IP's spread reads 3.40 degrees at ss_lowrc_hot in that
+against the capacitance-only view; with the wire resistors at every transistor's source and drain
+shorted VGA2 moves by 0.27 degrees, so the rest lies there, where the fingers' contacts sit. The IP's spread reads 3.40 degrees at ss_lowrc_hot in that
 view (`make rc-ip`). The design notes give the tables. The pictures are drawn by
 `tools/layout_png.py` (`make layout-png`).
 

@@ -1612,6 +1612,25 @@ neighbouring stage were given the same widths, and the layout's DC current table
 worst currents of `make current-density` on these cores. The runs below were made on 2026-12-20 on
 the circuits of commit 1fa028e, which the release run of commit a9597c0 carries unchanged.
 
+### Failures met and fixed
+- Seen: after the units were widened, the stage benches still drove each core from copies of its
+  neighbour with 6 um VGA1 and 1.2 um VGA2 units, and VGA1's copy in VGA2's bench had held nf = 10
+  against the schematic's nf = 20 since before. Cause: the copies are kit-device lines written by
+  hand in `benches/stage_vga1_copy.inc` and `benches/stage_vga2_copy.inc`. Fix: both copies carry
+  the schematics' widths and finger counts.
+- Seen: `make current-density` failed on the widened cores, with simulated currents up to 1.5% above
+  the layout's DC current table (VGA1's vss bar at 3.60 mA against 3.55 mA). Cause: the wider units
+  raise node A, and the transconductors then draw 1 to 3% more. Fix: the table was raised to the
+  new worst currents and the cores drawn again; every conductor is within its limit.
+- Seen: `make cross-blocks` stopped on VGA1's stage bench with "no value for stage_phase_spread",
+  although 60 of its 61 runs had printed. Cause: signoff writes a row's values only when every run of
+  it gave one, and one crossed point printed no figure (its supply guard). Fix: the table of the
+  stage runs is read from each run's own printed figures (`tools/sweep_table.py --posts`), a run that
+  printed none is listed with its last line, and the target fails after printing the table.
+- Seen: the fine pass of `make lm-sweep` stepped LM2 alone, while on these cores LM1 moves the two
+  ends of the null against each other by a few hundredths of a degree. Fix: the fine grid steps LM1
+  by 0.2 nH either side as well, and includes the coarse grid's LM2.
+
 ### LM sweep on the final cores (`make lm-sweep`)
 `make lm-sweep JOBS=6` ran the uncompensated bench with LM1 and LM2 set over the 61 corners, on a
 coarse grid of LM1 at 0.2, 0.4 and 0.8 nH and LM2 from 0.2 to 0.6 nH. The fine pass was then run again
@@ -1697,11 +1716,13 @@ over the band, always at code 0 (deg):
 | IP (sp, 32 codes) | 0.709 | 0.813 | 0.817 | 0.377 | 0.530 |
 
 VGA1 meets the 0.3 deg target and VGA2 misses it, as on the first centre-fed drawing, although the
-1.4 um units brought VGA2's worst from 1.39 to 1.03 deg. With every transistor's source and drain
-contacts shorted VGA2 reads 0.27 deg, so the rest is the 185 ohm that the kit's Magic technology
-gives each licon on diffusion. A unit's conductance per um of width and its contacts per um of
-width are both fixed by its current density and the licon pitch, so a wider or narrower unit at the
-same density does not change the ratio, and the contacts move the null by a fixed share. The
+1.4 um units brought VGA2's worst from 1.39 to 1.03 deg. With every wire resistor that ends on a
+transistor's source or drain shorted (`tools/rc_short.py`, "contacts") VGA2 reads 0.27 deg, so the
+rest lies in those resistors, which hold each finger's licon contacts (185 ohm each in the kit's
+Magic technology) and the li between them and the first wire node. We expect no cure from the unit
+width alone: a unit's conductance per um of width is set by its current density, and its contacts
+per um of width by the licon pitch, so their product stays the same at any width of the same
+density. That estimate was not run. The
 kit's device model already holds some source and drain resistance (rdsw), so the RC view may count
 part of the contacts twice; that is not settled here.
 
