@@ -27,17 +27,18 @@ RFIN ─┤├─ LNA ───┤├─ VGA1 ───┤├─ VGA2 ───�
 | RFOUT | output | 50 ohm, AC-coupled inside the IP |
 | G4 to G0 | input | gain code, G4 the MSB; high is the IP's VDD within 20 mV, low is VSS; RC-filtered inside |
 | VDD | supply | 1.7 to 1.9 V |
-| VSS | ground | |
+| VSS | ground | ground, ideal and common to both ports in every row |
 
 ## Results
 
-Every row of the specification's limits, and the project's own rows, from `signoff run --release`
-of 2026-12-20 on commit ae74a55, on every configuration at the five locked corners. Every IP row was
-simulated with VGA1 and VGA2 extracted from their layouts and the reference, the LNA and the buffer
-as schematics; the stage rows judge each extracted core alone, and the model rows compare the fitted
-Verilog-A model with those transistors. The tt column is the typical corner (1.8 V, 27 C); for
-mismatch rows it is the worst of 30 samples at tt. The last column is the worst over the five
-corners (tt, ss_hot, ss_cold, ff_cold, ss_lowrc_hot).
+Every row of the specification's limits, and the project's own rows, from `signoff run --release` of
+2026-12-20 on commit ae74a55, on every configuration at the five locked corners. Every row is taken
+with VSS ideal, as the ground of both ports and of the supply. Every IP row was simulated with VGA1
+and VGA2 extracted from their layouts and the reference, the LNA and the buffer as schematics; the
+stage rows judge each extracted core alone, and the model rows compare the fitted Verilog-A model
+with those transistors. The tt column is the typical corner (1.8 V, 27 C); for mismatch rows it is
+the worst of 30 samples at tt. The last column is the worst over the five corners (tt, ss_hot,
+ss_cold, ff_cold, ss_lowrc_hot).
 
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
